@@ -1,0 +1,39 @@
+.subckt dublo_buffer IN OUT VDDB VSS
+
+* INPUT COUPLING
+XCC IN gate sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 53 fF, passes about 0.8 of IN to the gate and keeps IN under 10 fF
+
+* SELF-BIAS
+* The resistor is entered as eight series legs so that its distributed capacitance shows in the loop.
+* A single lumped instance reads the phase margin about 8 degrees high at ss. A longer resistor costs
+* phase margin without lowering the loss at IN, so keep it near 125 kohm.
+XRF1 mid rf1 VSS sky130_fd_pr__res_high_po w=0.35 l=15.6 ; about 125 kohm in all, see above
+XRF2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.35 l=15.6
+XRF3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.35 l=15.6
+XRF4 rf3 rf4 VSS sky130_fd_pr__res_high_po w=0.35 l=15.6
+XRF5 rf4 rf5 VSS sky130_fd_pr__res_high_po w=0.35 l=15.6
+XRF6 rf5 rf6 VSS sky130_fd_pr__res_high_po w=0.35 l=15.6
+XRF7 rf6 rf7 VSS sky130_fd_pr__res_high_po w=0.35 l=15.6
+XRF8 rf7 gate VSS sky130_fd_pr__res_high_po w=0.35 l=15.6
+
+* INPUT INVERTER
+XN1 mid gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; gm for a 0.2 V input at ss up to 3 GHz
+XP1 mid gate VDDB VDDB sky130_fd_pr__pfet_01v8_lvt w=3.78 l=0.35 nf=1 ad=1.096 as=1.096 pd=8.14 ps=8.14 ; 3:1, see below
+
+* GAIN STAGE
+* Keep the device types, lengths and 3:1 ratio of the input inverter so that both trip points track.
+* The 3:1 ratio centres the duty at ss, where a 2:1 nfet wins on large swings (44% at 3 GHz).
+XN2 amp mid VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; smaller raises the loss at IN, larger costs phase margin
+XP2 amp mid VDDB VDDB sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; 3:1
+
+* PREDRIVER
+XN3 pre amp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; fanout of 3
+XP3 pre amp VDDB VDDB sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; near rail-to-rail input from here on, so the faster standard pfet
+
+* OUTPUT DRIVER
+* Check the drive before changing nf. The kit picks its model bin from the total width, and some
+* nf values lose most of the current (pfet_01v8 w=5.04 nf=3 gives about 15% of nf=1).
+XN4 OUT pre VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 nf=2 ad=0.7308 as=0.7308 pd=6.2 ps=6.2 ; 30 fF with 20-80% edges near 50 ps at ss
+XP4 OUT pre VDDB VDDB sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 nf=4 ad=2.192 as=2.192 pd=17.44 ps=17.44 ; 3:1 for equal edges
+
+.ends

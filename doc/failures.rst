@@ -1,0 +1,91 @@
+Design failures
+===============
+
+Each note gives what failed, why, and what changed. The runs were made while designing, with
+``signoff sim`` on one bench at one corner unless a note says otherwise.
+
+Pair too small to start at ss_cold
+----------------------------------
+
+The first pair (nfet_01v8_lvt, W = 88 um, L = 0.35 um) did not start at ss_cold, 0.6 V, code 31.
+An AC analysis of the tank at the operating point gave gm/gm_crit of 1.04. Two things were
+missed in the budget. The pair sits in moderate inversion with gm/Id near 22 /V, not deep
+subthreshold, so it needs about 0.15 mA per device. The feed resistor's 20 mV drop then costs
+about 40% of that gm, since the current is nearly exponential in VGS.
+
+We moved the pair to W = 200 um at L = 0.3 um, the length with the highest gm per gate
+capacitance at ss_cold (scanned from 0.25 to 0.5 um). The same analysis now gives 1.81, and t90 at
+ss_cold is 25 ns.
+
+Corner spread past the trim range
+---------------------------------
+
+With the small pair, MIM units made most of the tank. At ff_hot, 0.9 V, code 31 still ran above
+2.44 GHz, because the transistor capacitance did not move far enough against the MIM's -19%.
+The larger pair carries most of the tank capacitance, so the fixed array shrank from 21 units to 3.
+The crossing code is now 12.2 at ss_cold, 15.4 at tt and 20.9 at ff_hot.
+
+Uneven trim steps
+-----------------
+
+The first bank had binary switch widths and equal bias resistors. The step from code 15 to 16
+was 0.68% at tt against 0.42% for the LSB. A fit of C(code) showed the LSB about 12% short per unit.
+Two effects hit the small bits and not the large ones.
+
+- The bias resistor's own end capacitance adds to the off-state node.
+- Its conductance shunts the off-state node when the node holds only one or two units.
+
+Both effects shrink the small bits' on-off difference. Each bit's resistor length is set near its
+own optimum (60, 30, 80, 160 and 320 um), and the switch widths (2.5, 8.6, 19, 40 and 80 um)
+equalise the per-unit step within 1%. The per-unit step also fell to about 3.4 fF, so the largest
+step at ss_cold is 0.52%.
+
+Off-state bias at VDDB over-stresses the switch oxide
+-----------------------------------------------------
+
+With the off switch's source and drain pulled to VDDB, the gate oxide saw 2.79 V at ff_hot
+(``chain`` on a copy of the core). The bias inverter now runs on VDDC, so an off switch sits at
+VDDC and the peak is 1.72 V. This also keeps the junctions reverse biased when VDDB is absent.
+
+Bench mistakes
+--------------
+
+- ngspice does not take ``cross=last-20`` in a measure. The tank frequency is timed over a fixed
+  count of rising crossings after a fixed delay.
+- A measure window cannot come from another measure in netlist form. The whole-circuit benches
+  measure in a ``.control`` block and pass times with ``$&``.
+- After ``reset`` each transient lands in a new plot, so the per-code results of a loop were lost.
+  The sweep and pushing loops keep their results in the ``const`` plot.
+- ``alterparam`` does not take an indexed vector. The loop copies the element to a scalar first.
+- ``.noise`` wrote nothing after the transient's ``save`` list. The noise bench deletes the list
+  first. A stop frequency written as an expression was read as the start, which gave a single
+  point without device contributions, so it is computed into a vector.
+- ``wrdata`` kept the quotes of a quoted file name. The trim writes plain names in its run folder.
+- A parameter is not a vector in ``.control``. The F8 threshold is taken from ``v(vddb)``.
+
+Divider and buffer blocks
+-------------------------
+
+- dublo_div2: ngspice stopped with a BSIM4 parameter error for nfet_01v8 at w = 4, l = 1 with
+  nf = 2 or 4. The bias devices use w = 8, l = 1, nf = 4, which pass at every corner.
+- dublo_div2: the symmetric divider sits at its metastable point in the block bench, so that
+  bench starts it with an initial condition. In the whole circuit the clock edges start it.
+- dublo_div4: the first sizing (0.84 um everywhere) failed above 2.75 GHz input at ss with 2 to
+  3 fF of route on each net, because the first flop's output did not reach the rail in half a
+  cycle. Its output stage is 1.26 um now.
+- dublo_div4: shrinking the second flop's clock gates to unload the first flop moved the failure
+  into the second flop. They are back at 0.84 um, with a 1.26 um pull-up on its output.
+- dublo_buffer: two inverters, as planned, did not reach full swing at ss_cold with a 0.2 V
+  input into 30 fF (best 1.20 V of 1.62 V). The buffer has four inverters now, which keeps OUT in
+  phase with IN.
+- dublo_buffer: with a 2:1 p/n ratio the chain settled at a rail at ss on large swings, because
+  the nfet wins and the next stage latches. The low-threshold stages use 3:1.
+- dublo_buffer: the kit picks the model bin from the total width, and some finger counts lose
+  most of the current (pfet_01v8 w = 5.04 um with nf = 3 gives about 15% of nf = 1). Every nf
+  in the cells was checked against nf = 1.
+- dublo_buffer: one lumped feedback resistor read the phase margin about 8 degrees high at ss,
+  because at 2.44 GHz it behaves as a distributed line. At 280 kohm the eight-leg model gave only
+  37 degrees. The resistor is now eight series legs of about 125 kohm in all, with a 53 fF coupling
+  capacitor.
+- buffer bench: a supply with only a PWL ramp is 0 V at the AC operating point, which read the
+  loop gain as -1. The supplies carry a dc value as well.

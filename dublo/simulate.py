@@ -1,0 +1,63 @@
+import subprocess
+from pathlib import Path
+
+from .waveform import period, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+STOP_S = 100e-9
+F8_AFTER_S = 60e-9  # the tester waits for the carrier to settle
+F8_CYCLES = 8
+TANK_AFTER_S = 70e-9
+TANK_CYCLES = 64
+
+DECK = """\
+* dublo whole circuit at trim code {code}
+.include "{header}"
+.include "{netlist}"
+.include "{root}/src/dublo.spice"
+.include "{root}/src/coil.spice"
+.param code={code} vddc_end={{vdd}}
+.include "{root}/tb/fixture.spice"
+
+.control
+save v(f8) v(tp) v(tn)
+tran 2p {stop} 0 2p
+wrdata {f8_name} v(f8)
+wrdata {tank_name} v(tp)-v(tn)
+.endc
+.end
+"""
+
+
+class SimulationError(Exception):
+    """ngspice did not finish the run."""
+
+
+def run(code, folder, header, netlist):
+    """Simulate the whole circuit at one trim code. Returns the F8 and tank waveform files."""
+    folder = Path(folder)
+    f8, tank = folder / f"f8_code{code}.txt", folder / f"tank_code{code}.txt"
+    for stale in (f8, tank):
+        stale.unlink(missing_ok=True)
+    deck = folder / f"code{code}.sp"
+    deck.write_text(DECK.format(code=code, header=header, netlist=netlist, root=ROOT, stop=STOP_S, f8_name=f8.name, tank_name=tank.name))
+    log = folder / f"code{code}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT, cwd=folder)
+    text = log.read_text(errors="replace")
+    failed = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]
+    if done.returncode != 0 or failed:
+        raise SimulationError(f"code {code}: ngspice exit {done.returncode}: {failed[:2]}; see {log}")
+    return f8, tank
+
+
+def f8_frequency(path, vddb):
+    """Carrier frequency from the F8 period, as the tester measures it."""
+    time, value = read_wrdata(path)
+    return 8 / period(time, value, vddb / 2, F8_CYCLES, after=F8_AFTER_S)
+
+
+def tank_frequency(path):
+    """Carrier frequency straight from the differential tank voltage."""
+    time, value = read_wrdata(path)
+    return 1 / period(time, value, 0.0, TANK_CYCLES, after=TANK_AFTER_S)
