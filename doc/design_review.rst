@@ -34,7 +34,7 @@ second. Where a run is named, it is a bench of ``signoff/dublo.toml`` or a test 
        0.6% and leaves the crossing of slow transistors with low capacitance untrimmable.
      - serious
      - The nominal step sits near 0.4% at tt, so ss_cold stays near 0.52%. The pair carries
-       about half of the tank capacitance and moves against the MIM at the locked corners.
+       most of the tank capacitance and moves against the MIM at the locked corners.
      - ``sweep`` step row at ss_cold. The crossing run is not done yet and is listed as pending.
    * - R4
      - ss_cold and ff_hot. A fixed C_base/u in the trim predicts a code several steps off.

@@ -34,7 +34,39 @@ output.
 
 ## Results
 
-RESULTS
+Every figure below comes from one run: `.ci/run` on a clean clone of the first cut
+(`signoff run signoff/dublo.toml`, 2026-12-25), on the schematic netlists of all five blocks with
+estimated wire loads. Nothing is extracted yet. The corners are tt (27 C, VDDC 0.7 V, VDDB 1.8 V),
+ss_cold (0 C, 0.6 V, 1.62 V, resistors and capacitors high) and ff_hot (70 C, 0.9 V, 1.98 V,
+resistors and capacitors low). The start-up row has 8 fixed-seed mismatch samples at each corner.
+
+| Row | Limit | Worst | Where | Range over corners | Status |
+|---|---|---|---|---|---|
+| Start-up t90 at 0.6 V, code 31 | at most 50 ns | 25.5 ns | ss_cold, sample 7 | 14.0 to 25.5 ns | met |
+| Amplitude at 0.6 V, code 31 | at least 0.4 V | 0.920 V | ss_cold | 0.920 to 1.014 V | met |
+| Frequency at code 16, tt | 2.38 to 2.50 GHz | 2.434 GHz | tt | | met |
+| Error after trim | within 0.5% | 0.114% | tt | -0.097% to 0.114% | met |
+| Untrimmed error at code 16 (reported) | | | | -1.72% to 1.35% | stretch |
+| Largest trim step | at most 0.6% | 0.518% | ss_cold | 0.304% to 0.518% | met |
+| Smallest trim step | at least 0.05% | 0.258% | ff_hot | 0.258% to 0.386% | met |
+| Crossing code of 2.44 GHz | 1 to 30 | 20.7 | ff_hot | 12.2 to 20.7 | met |
+| Pushing, 0.6 to 0.9 V, tt | at most 200 MHz/V | 52.4 MHz/V | tt | | met |
+| Tank cycles per F8 cycle, code 0 | 7.99 to 8.01 | 8.0001 | tt | 8.0000 to 8.0001 | met |
+| Core power, tt | at most 1.4 mW | 1.168 mW | tt | | met |
+| Total power, tt | at most 7.5 mW | 3.735 mW | tt | | met |
+| Buffer loop phase margin | at least 45 deg | 69.8 deg | ss_cold | 69.8 to 89.9 deg | met |
+| Buffer bias settling after the VDDB ramp | at most 100 ns | 1.8 ns | ss_cold | 0 to 1.8 ns | met |
+| Phase noise at 1 MHz, Leeson estimate | at most -105 dBc/Hz | -119.1 dBc/Hz | ss_cold | -122.9 to -119.1 dBc/Hz | stretch, met |
+| Oscillation at 0.5 V, tt, code 16 | at least 0.1 V | 9e-9 V | tt | | stretch, missed |
+| Model against transistors | at most 1% | | | | not built, pending |
+| Peak device voltage, code 0 (project row) | at most 1.95 V | 1.715 V | ff_hot | 1.025 to 1.715 V | met |
+| On-switch gate drive, code 31 (project row) | at most 1.98 V | 1.876 V | ff_hot | 1.462 to 1.876 V | met |
+
+The verdict of that run is SIGNOFF OPEN. The model row is open because the model is not built.
+At 0.5 V the core does not start at code 16 (it does at code 0), which misses the stretch row.
+The phase-noise figure is an estimate from `.noise` at the operating point, not a periodic noise
+analysis. Both planted faults were caught in the same run. The open items are listed in
+`signoff/pending`.
 
 ## Ports
 
@@ -48,7 +80,8 @@ RESULTS
 | VDDB | supply | 1.62 to 1.98 V buffer and divider rail |
 | VSS | ground | |
 
-With VDDB absent, every trim switch is off (code 0) and the off switches are still biased at VDDC.
+With VDDB absent, every trim switch is meant to be off (code 0), with the off switches still biased
+at VDDC. That start has not been simulated yet and is listed in `signoff/pending`.
 
 ## Layout of the repository
 
