@@ -41,14 +41,22 @@ def run(code, folder, header, netlist):
         stale.unlink(missing_ok=True)
     deck = folder / f"code{code}.sp"
     deck.write_text(DECK.format(code=code, header=header, netlist=netlist, root=ROOT, stop=STOP_S, f8_name=f8.name, tank_name=tank.name))
-    log = folder / f"code{code}.log"
+    ngspice(deck)
+    return f8, tank
+
+
+def ngspice(deck):
+    """Run a deck in batch in its own folder. Returns the log's text."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    (deck.parent / ".spiceinit").write_text("set num_threads=1\n")  # one thread a run
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT, cwd=folder)
+        done = subprocess.run(["ngspice", "-b", deck.name], stdout=stream, stderr=subprocess.STDOUT, cwd=deck.parent)
     text = log.read_text(errors="replace")
     failed = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]
     if done.returncode != 0 or failed:
-        raise SimulationError(f"code {code}: ngspice exit {done.returncode}: {failed[:2]}; see {log}")
-    return f8, tank
+        raise SimulationError(f"{deck.name}: ngspice exit {done.returncode}: {failed[:2]}; see {log}")
+    return text
 
 
 def f8_frequency(path, vddb):
