@@ -10,7 +10,7 @@ corner = $(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_hot,
 temp = $(if $(TEMP),--at temp=$(TEMP))
 vddc = $(if $(VDDC),--at vdd=$(VDDC))
 
-.PHONY: typ start trim sweep cases test check layout picture pex margin early-kick settle crossings gate-res model datasheet
+.PHONY: typ start trim sweep cases test check osdi layout picture pex margin early-kick settle crossings gate-res model model-fits model-sweep trim-yield datasheet
 
 typ: layout
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt
@@ -36,7 +36,14 @@ $(VENV)/bin/python:
 test: $(VENV)/bin/python
 	$(VENV)/bin/python -m pytest -q tests
 
-check: test pex
+check: test osdi pex
+
+# The Verilog-A model, compiled for ngspice
+OPENVAF ?= openvaf
+osdi: build/model/dublo.osdi
+build/model/dublo.osdi: model/dublo.va
+	mkdir -p build/model
+	$(OPENVAF) model/dublo.va -o $@
 
 # The drawn core, redrawn only when its script changes, so that targets run side by side never
 # read a GDS that another is rewriting
@@ -56,7 +63,7 @@ picture: layout
 
 # DRC, LVS and extraction of the drawn core with its own row, then every bench of the macro
 # on the extracted core. Both runs go through, so one failure does not hide the other.
-pex: layout
+pex: layout osdi
 	$(SIGNOFF) run signoff/core.toml; core=$$?; $(SIGNOFF) run $(CONFIG); macro=$$?; \
 	test $$core -eq 0 -a $$macro -eq 0
 
@@ -90,6 +97,35 @@ gate-res: layout
 		build/extracted/dublo_core.spice > build/gate_res/dublo_core.spice
 	$(SIGNOFF) run tb/gate_res.toml
 
-model datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# MODEL
+# Fit and agreement at one corner
+model: layout osdi
+	$(SIGNOFF) sim $(CONFIG) model --corner $(corner) $(temp)
+
+# The fit at every corner, nominal and with 8 fixed-seed mismatch samples, for the records
+model-fits: layout osdi
+	$(SIGNOFF) sim tb/records.toml fit -j 6 --out build/signoff/model_fits
+
+# The model at all 32 codes beside the transistor sweep of the last sign-off run (make check)
+model-sweep: osdi $(VENV)/bin/python
+	$(VENV)/bin/python -m dublo.records sweep
+
+# The production trim on 1000 model parts a corner, from the mismatch of model-fits
+trim-yield: osdi $(VENV)/bin/python
+	$(VENV)/bin/python -m dublo.records yield --parts 1000 --seed 1
+
+# DATASHEET
+# doc/datasheet.md and its plots from the last sign-off run (make pex), the start-up curve at
+# ss_cold and 0.6 V (make start), the model sweep of that run and the trim-yield record in
+# doc/records. A missing run is made here.
+RUN ?= make check in this workspace
+START_TANK := build/signoff/dublo.sim.startup/spec/startup/ss_cold_temp_0.0_vdd_0.6/startup_tank
+datasheet: build/signoff/dublo/report.json $(START_TANK) osdi $(VENV)/bin/python
+	$(VENV)/bin/python -m dublo.records sweep
+	$(VENV)/bin/python -m dublo.datasheet --run "$(RUN)"
+
+build/signoff/dublo/report.json:
+	$(MAKE) pex
+
+$(START_TANK):
+	$(MAKE) start CORNER=ss TEMP=0 VDDC=0.6
