@@ -9,6 +9,7 @@ save v(tp) v(tn)
 tran 2p 120n 0 2p
 let vdiff = v(tp) - v(tn)
 meas tran amp_v max vdiff from=110n to=120n
+wrdata startup_tank vdiff ; for the datasheet's start-up curve
 
 * A seed that never grows leaves no t90.
 if amp_v > 0.1
