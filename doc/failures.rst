@@ -185,3 +185,78 @@ Record configurations
 - A row whose bench never uses ``{vdd}`` is refused where the corner sets VDDC. The divider rows of
   the crossing configuration carry a reason, because the dividers run on VDDB alone.
 - Two ``signoff sim`` runs of one bench share a folder unless ``--out`` names another.
+
+Model fitted without the common mode
+------------------------------------
+
+The first drive deck held each tank node half the drive away from CT with two sources, so the
+tank's common mode could not move. A tail-less pair draws a large second harmonic from the centre
+tap, and with the common mode held the pair's in-phase current turned positive above 1.3 V. The fit
+gave I = 28 mA, vn = 1.24 V and g = 18 mS, and the model ran 1.24% low at tt (2.383 against
+2.412 GHz at code 16, ``signoff sim signoff/dublo.toml model --corner tt``). The drive now keeps
+the coil and sets the differential voltage with one source across it, and the same run gave 0.32%.
+
+Model from the small-signal capacitance alone
+---------------------------------------------
+
+With C(k) from the AC run alone and the tanh fitted to the fundamental, the model missed by -0.32%
+at tt, +0.93% at ss_cold and -1.39% at ff_hot (one ``make model`` run at each corner). At ff_hot the
+tank swings 1.8 V, and under that drive the pair's capacitance is 18 fF below its small-signal
+value. With that large-signal term added the model overshot to +0.98% at ff_hot, because a tanh
+fitted to the fundamental makes less third harmonic than the pair (1.8 against 2.25 mA at 1.75 V,
+ff_hot), so its frequency pull was too small. The fit now takes the third harmonic beside the
+fundamental, and the three corners gave 0.47%, 0.22% and 0.78%. The drive also had to reach 2.5 V,
+because at ff_hot the swing that balances the coil's loss is 1.8 V.
+
+No planted model fault
+----------------------
+
+The model's planted fault must move ``model.error_pct`` past 1% at some corner. The slip in the
+plan, the MSB switch's off-state bias left out, does not. We ran each slip below through the model
+bench on a patched copy (``signoff sim signoff/dublo.toml model``), against 0.47% at tt, 0.22% at
+ss_cold and 0.78% at ff_hot for the design as built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - Corners run
+     - model.error_pct
+     - What happened
+   * - MSB bias output off S4, so A4 and B4 float
+     - ff_hot (first fit)
+     - 1.38 against 1.39
+     - The floating nodes sit at 0 V in the AC run and self-bias a few hundred mV higher in
+       oscillation. AC and transistors moved code 0 by -0.29% and -0.21%.
+   * - MSB driver on VDDC
+     - tt, ss_cold, ff_hot
+     - 0.55, 0.19, 0.95
+     - The keeper, gated from VDDC, holds the gate at VSS, so the MSB is off in both runs.
+   * - Off-state bias inverter fed from TRIMB
+     - tt, ss_cold, ff_hot
+     - 0.42, 0.21, 0.73
+     - Off switches sit at 0.2 VDDC and on switches at VDDC. The AC run follows both.
+   * - MSB bias output on its gate net
+     - tt, ss_cold, ff_hot
+     - 0.36, 0.22, 0.62
+     - The gate settles between the two drivers. The AC run follows it.
+   * - Keeper gated from VDDB
+     - tt, ss_cold, ff_hot
+     - 0.56, 0.04, 0.98
+     - Every gate is held at VSS, so every code is code 0 in both runs.
+   * - First inverter of each driver on VDDC
+     - tt, ff_hot
+     - 0.27, 0.76
+     - At tt an off bit's gate rises with the contention and every bit is on in both runs.
+       At ff_hot nothing moved.
+   * - Centre-tap decoupling left out
+     - tt, ff_hot
+     - 0.36, 0.46
+     - The frequency fell by 5 to 9%, and the drive at code 16 carried it into the model.
+
+The bank's off-state nodes self-bias close to their AC operating point, and the junctions are a
+small share of each bit, so the small-signal C(k) follows the bank in large signal. Whatever acts
+on every code alike reaches the model through the drive at code 16. A slip that the model misses
+must change the large-signal capacitance with the code, and we found none among the slips a
+designer would plausibly make in the drivers, the feed or the top level. The fault stays open in
+``signoff/pending``.
