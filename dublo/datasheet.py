@@ -487,6 +487,22 @@ def model_sweep(path):
     return {corner: np.array([model[corner][code] for code in range(trim.LAST_CODE + 1)]) for corner in CORNERS}
 
 
+def sweep_summary(path):
+    """Table lines of the model sweep's step and crossing figures, transistors beside the model."""
+    path = need_file(path, "record")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    header = "corner,netlist,code0_ghz,code31_ghz,step_max_pct,step_min_pct,crossing_code"
+    if not lines or lines[0].strip() != header or len(lines) != 1 + 3 * len(CORNERS):
+        raise DatasheetError(f"{path}: not a summary of {len(CORNERS)} corners under {header}")
+    rows = []
+    for line in lines[1:]:
+        words = [word.strip() for word in line.split(",")]
+        if len(words) != 7 or words[0] not in CORNERS:
+            raise DatasheetError(f"{path}: cannot read {line!r}")
+        rows.append("| " + " | ".join(words) + " |")
+    return rows
+
+
 def trim_yield(path_yield, path_codes):
     """The trim-yield table by corner, and the parts on each code by corner."""
     table = {}
@@ -632,6 +648,9 @@ def build(run_label, signoff, records, out, work):
     sweeps = {corner: sweep_frequencies(need_file(signoff / "dublo/spec/sweep" / corner / "run.log", "sweep log"))
               for corner in CORNERS}
     model = model_sweep(records / "model_sweep.csv")
+    summary = sweep_summary(records / "model_sweep_summary.csv")
+    failures = need_file(records / "trim_yield_failures.csv", "record")
+    failed = [line for line in failures.read_text().splitlines()[2:] if line.strip()]
     yields, codes = trim_yield(records / "trim_yield.csv", records / "trim_yield_codes.csv")
     supplies, pushed = pushing_curve(signoff / "dublo/spec/pushing/tt/run.log", ROOT / "tb/pushing.sp")
     folder = start_folder(signoff)
@@ -787,7 +806,12 @@ plot """ + ", \\\n     ".join(bars))
         "",
         f"Transistors (solid) from the sweep bench at each corner, model (dashed) from "
         f"`{shown(records / 'model_sweep.csv')}`, "
-        f"with the {fmt(target)} GHz target. A higher code adds capacitance and lowers the frequency. Run: {run_label}.",
+        f"with the {fmt(target)} GHz target. A higher code adds capacitance and lowers the frequency. Run: {run_label}, "
+        "and the model sweep of its fit (`make model-sweep`).",
+        "",
+        "| Corner | Netlist | Code 0 (GHz) | Code 31 (GHz) | Largest step (%) | Smallest step (%) | Crossing code |",
+        "|---|---|---|---|---|---|---|",
+        *summary,
         "",
         "### Pushing",
         "",
@@ -802,7 +826,10 @@ plot """ + ", \\\n     ".join(bars))
         "",
         f"Codes that the production trim chose for the model parts at each corner, from "
         f"`{shown(records / 'trim_yield_codes.csv')}`; the yield per corner is from `{shown(records / 'trim_yield.csv')}`. "
-        f"Run: {run_label}.",
+        "Run: `make model-fits` (the fit at each corner with 8 fixed-seed mismatch samples) and `make trim-yield` "
+        "(the production trim on 1000 model parts a corner); the Recorded runs note says what was sampled. "
+        + (f"{len(failed)} parts missed, each listed with its cause in `{shown(failures)}`."
+           if failed else f"No part missed (`{shown(failures)}` is empty)."),
         "",
         *yield_table,
         "",
