@@ -78,7 +78,7 @@ def sweep(run):
             summary.append((corner, name, f"{frequencies[0] / 1e9:.4f}", f"{frequencies[31] / 1e9:.4f}",
                             f"{steps.max():.3f}", f"{steps.min():.3f}", f"{crossing:.2f}"))
         error = 100 * (modelled - transistor) / transistor
-        summary.append((corner, "model error, %", f"{error[0]:+.3f}", f"{error[31]:+.3f}", "", "",
+        summary.append((corner, "model error (%)", f"{error[0]:+.3f}", f"{error[31]:+.3f}", "", "",
                         f"largest {np.abs(error).max():.3f} at code {int(np.abs(error).argmax())}"))
     write_csv(RECORDS / "model_sweep.csv", "sweep", ("corner", "code", "transistor_hz", "model_hz"), rows)
     write_csv(RECORDS / "model_sweep_summary.csv", "sweep",
