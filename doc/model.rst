@@ -58,6 +58,51 @@ frequency error of the model against the transistors. It also prints the fitted 
 every parameter to ``fit.json`` in its run folder. ``make model CORNER=ss TEMP=0`` runs it at one
 corner. The fit's own code is ``dublo/fit.py`` with its tests in ``tests/test_fit.py``.
 
+Agreement
+---------
+
+The CI run of commit 4c4c979 (``.ci/run`` on a clean clone) gave, on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I
+     - vn
+     - Swing
+     - Large-signal term
+     - C(0), C(16), C(31)
+     - Model against transistors at codes 0, 16, 31
+     - error_pct
+   * - tt
+     - 5.25 mA
+     - 640 mV
+     - 1.32 V
+     - -6.6 fF
+     - 419.3, 469.1, 510.2 fF
+     - +0.47%, +0.30%, +0.30%
+     - 0.47
+   * - ss_cold
+     - 4.87 mA
+     - 767 mV
+     - 1.05 V
+     - +6.3 fF
+     - 424.7, 487.3, 539.7 fF
+     - -0.05%, +0.10%, +0.22%
+     - 0.22
+   * - ff_hot
+     - 6.23 mA
+     - 503 mV
+     - 1.80 V
+     - -18.3 fF
+     - 410.5, 449.7, 481.6 fF
+     - +0.78%, +0.34%, +0.13%
+     - 0.78
+
+The row's limit is 1%. The model bench takes about 5.5 min a corner in CI, most of it in the drive
+deck. The model sweep over all 32 codes and the trim yield on 1000 model parts a corner are in the
+Recorded runs note.
+
 Limits of the model
 -------------------
 

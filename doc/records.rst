@@ -161,3 +161,130 @@ code 0, where the off switches' bias nodes settle through the longest resistors.
 
 On the schematic cells a code took about 24 s with the first cut's 70 ns runs and 9.5 s with this
 start (scratch runs). On the extracted core a code takes about 28 s (``make sweep``).
+
+Model sweep
+-----------
+
+``make model-sweep`` runs the model at all 32 codes with each corner's fit from the last sign-off
+run, beside that run's transistor sweep (``python3 -m dublo.records sweep``, written to
+``doc/records/model_sweep.csv`` and ``model_sweep_summary.csv``). The figures below are from the CI
+run of commit 4c4c979, whose model bench made the fits. CI makes this record again before it
+builds the datasheet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Netlist
+     - Code 0
+     - Code 31
+     - Largest step
+     - Smallest step
+     - Crossing code
+   * - tt
+     - transistors
+     - 2.5461 GHz
+     - 2.3134 GHz
+     - 0.418%
+     - 0.218%
+     - 12.11
+   * - tt
+     - model
+     - 2.5579 GHz
+     - 2.3204 GHz
+     - 0.430%
+     - 0.210%
+     - 13.05
+   * - ss_cold
+     - transistors
+     - 2.5548 GHz
+     - 2.2600 GHz
+     - 0.536%
+     - 0.271%
+     - 9.67
+   * - ss_cold
+     - model
+     - 2.5537 GHz
+     - 2.2650 GHz
+     - 0.529%
+     - 0.263%
+     - 9.76
+   * - ff_hot
+     - transistors
+     - 2.5412 GHz
+     - 2.3650 GHz
+     - 0.320%
+     - 0.164%
+     - 16.12
+   * - ff_hot
+     - model
+     - 2.5611 GHz
+     - 2.3683 GHz
+     - 0.352%
+     - 0.166%
+     - 17.34
+
+Over all 32 codes the model's largest difference from the transistors is 0.47% at tt, 0.22% at
+ss_cold and 0.785% at ff_hot, each at an end of the range (code 0 at tt and ff_hot, code 31 at
+ss_cold). At ff_hot the model runs high by 0.785% at code 0 and 0.14% at code 31. The pair's
+large-signal capacitance is taken at code 16 for every code, and the swing and the off switches'
+junctions change with the code, so the error slopes across the range. The model's crossing code
+lies 0.1 to 1.2 codes above the transistors' and its steps within 0.03% of theirs, so it serves for
+the trim but not for a code table.
+
+Trim yield on the model
+-----------------------
+
+``make model-fits`` runs the model's fit (``python3 -m dublo.model --fit-only``, the admittance and
+drive decks of the model bench) at each corner, nominal and with 8 fixed-seed mismatch samples, from
+``tb/records.toml``. ``make trim-yield`` then builds 1000 model parts a corner and runs the
+production trim (``dublo/trim.py``) on each, every measurement a model run
+(``python3 -m dublo.records yield --parts 1000 --seed 1``). The figures below were made on
+2026-12-25 with the model, fit and trim code of commit 4c4c979. The 27 fits took about 30 min on
+5 cores and the trim about 4 min on one.
+
+Each part draws C(0), the five bit capacitances (C(2^b) - C(0)), I and vn from independent normal
+distributions about the nominal fit, with the standard deviation of each over the 8 samples
+(``doc/records/trim_yield_spread.csv``). A part's C(k) is the nominal C(k) moved by its draws of
+C(0) and of the bits that k sets, so the nominal's own departure from a sum of bits stays in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Parts
+     - Within 0.5%
+     - Worst error
+     - Codes chosen
+     - Sigma of the MSB's capacitance
+   * - tt
+     - 1000
+     - 1000
+     - +0.029%
+     - 13 (every part)
+     - 0.021 fF of 49.8 fF
+   * - ss_cold
+     - 1000
+     - 1000
+     - -0.113%
+     - 10 (every part)
+     - 0.025 fF of 62.6 fF
+   * - ff_hot
+     - 1000
+     - 1000
+     - +0.111%
+     - 17 (every part)
+     - 0.017 fF of 39.2 fF
+
+No part missed, so ``doc/records/trim_yield_failures.csv`` holds no row. The kit's mismatch moves
+each bit by well under 0.1% and C(0) by under 0.01%, against steps of 0.16% to 0.54%, so every
+part of a corner lands on one code. The worst errors are the nominal part's own distance from the
+target at that code.
+
+What was sampled: the kit's mismatch of every device in the macro at each corner (the MIM units'
+area term, the pair, the switches, the drivers, the buffers and the dividers), through the model's
+C(0), bit capacitances, I and vn. What was not: process and temperature between the corners, the
+MIM's width offset (the kit moves it only between corners), the coil's tolerance, the loss g (held at each
+code's nominal), correlations between the parameters (8 samples cannot give them), the model's
+own error against the transistors (up to 0.8% at ff_hot, see Model sweep) and the tester's error in
+measuring F8.
