@@ -1,10 +1,3 @@
-"""The datasheet, doc/datasheet.md, and its plots, from the sign-off run, the bench logs and the records.
-
-Run as `python3 -m dublo.datasheet --run "TEXT"` from the repository root (`make datasheet`). Every
-table and curve is read from the files below; a missing file, a line that does not parse or a row
-that is not there stops the run with a message, and nothing is written in its place.
-"""
-
 import argparse
 import csv
 import json
@@ -20,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dublo import trim
+from dublo import fit, trim
 from dublo.cases import sweep_frequencies
 from dublo.waveform import MeasurementError, read_wrdata
 
@@ -98,12 +91,10 @@ def fmt(value):
 
 def spice_number(text):
     """A SPICE value such as 3n, 6.9, 20f or 1k."""
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.strip().lower())
-    if not match:
-        raise DatasheetError(f"not a SPICE value: {text!r}")
-    scale = {None: 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
-             "t": 1e12}[match.group(2)]
-    return float(match.group(1)) * scale
+    try:
+        return fit.spice_number(text)
+    except fit.FitError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def spice_lines(path):
