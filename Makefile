@@ -4,6 +4,9 @@ PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 VENV := build/venv
 
+# The command benches (trim, model) run python3 -m dublo..., which needs numpy and scipy from the venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 # Corners by the short names of the specification
 CORNER ?= tt
 corner = $(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_hot,$(CORNER)))
@@ -18,7 +21,7 @@ typ: layout
 start: layout
 	$(SIGNOFF) sim $(CONFIG) startup --corner $(corner) --samples 0 $(temp) $(vddc)
 
-trim: layout
+trim: layout $(VENV)/bin/python
 	$(SIGNOFF) sim $(CONFIG) trim --corner $(corner) $(temp)
 
 sweep: layout
@@ -63,7 +66,7 @@ picture: layout
 
 # DRC, LVS and extraction of the drawn core with its own row, then every bench of the macro
 # on the extracted core. Both runs go through, so one failure does not hide the other.
-pex: layout osdi
+pex: layout osdi $(VENV)/bin/python
 	$(SIGNOFF) run signoff/core.toml; core=$$?; $(SIGNOFF) run $(CONFIG); macro=$$?; \
 	test $$core -eq 0 -a $$macro -eq 0
 
@@ -99,11 +102,11 @@ gate-res: layout
 
 # MODEL
 # Fit and agreement at one corner
-model: layout osdi
+model: layout osdi $(VENV)/bin/python
 	$(SIGNOFF) sim $(CONFIG) model --corner $(corner) $(temp)
 
 # The fit at every corner, nominal and with 8 fixed-seed mismatch samples, for the records
-model-fits: layout osdi
+model-fits: layout osdi $(VENV)/bin/python
 	$(SIGNOFF) sim tb/records.toml fit -j 6 --out build/signoff/model_fits
 
 # The model at all 32 codes beside the transistor sweep of the last sign-off run (make check)
