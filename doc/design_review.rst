@@ -30,10 +30,10 @@ run is named, it is a bench of ``signoff/dublo.toml`` or ``signoff/core.toml``, 
        pushing limit, adds loss and follows the transistor corner.
      - serious
      - No varactor. The fixed capacitance is the bank's own 2 x 2 um MIM unit.
-     - ``pushing`` and ``sweep``. The planted model fault that was to move here, the MSB switch's
-       off-state bias left out, does not move ``model`` past its limit, and no other slip was
-       found that does (Design failures, No planted model fault). It stays open in
-       ``signoff/pending``.
+     - ``pushing`` and ``sweep``, and ``model`` with its planted fault
+       ``msb_switch_quarter_width``. The plan's slip for that fault, the MSB switch's off-state
+       bias left out, does not move ``model`` past its limit; the MSB switch sized at a quarter
+       of its width does (Design failures, The planted model fault).
    * - R3
      - ss_cold. A 2 x 2 um MIM unit moves by +21.6% and -19%, which pushed the largest step past
        0.6% and leaves the crossing of slow transistors with low capacitance untrimmable.

@@ -208,13 +208,14 @@ ff_hot), so its frequency pull was too small. The fit now takes the third harmon
 fundamental, and the three corners gave 0.47%, 0.22% and 0.78%. The drive also had to reach 2.5 V,
 because at ff_hot the swing that balances the coil's loss is 1.8 V.
 
-No planted model fault
-----------------------
+The planted model fault
+-----------------------
 
 The model's planted fault must move ``model.error_pct`` past 1% at some corner. The slip in the
 plan, the MSB switch's off-state bias left out, does not. We ran each slip below through the model
-bench on a patched copy (``signoff sim signoff/dublo.toml model``), against 0.47% at tt, 0.22% at
-ss_cold and 0.78% at ff_hot for the design as built.
+bench on a patched copy (``signoff sim signoff/dublo.toml model --corner C``), against 0.47% at
+tt, 0.22% at ss_cold and 0.78% at ff_hot for the design as built (0.97% at tt and 2.12% at ff_hot
+on the schematic core, for the two slips run there).
 
 .. list-table::
    :header-rows: 1
@@ -228,6 +229,18 @@ ss_cold and 0.78% at ff_hot for the design as built.
      - 1.38 against 1.39
      - The floating nodes sit at 0 V in the AC run and self-bias a few hundred mV higher in
        oscillation. AC and transistors moved code 0 by -0.29% and -0.21%.
+   * - Bit 3's bias resistors on S4 (schematic core)
+     - tt, ff_hot
+     - 0.99, 2.12 against 0.97, 2.12
+     - Bit 3's off-state bias follows the MSB's. Nothing moved.
+   * - The MSB's bias resistors on S3 (schematic core)
+     - tt, ff_hot
+     - 0.94, 2.13 against 0.97, 2.12
+     - The mirror of the slip above. Nothing moved.
+   * - MSB bias pin of the core tied to VSS at the top level
+     - tt, ss_cold, ff_hot
+     - 0.38, 0.22, 0.65
+     - The off MSB's nodes sit at VSS in both runs and the error fell.
    * - MSB driver on VDDC
      - tt, ss_cold, ff_hot
      - 0.55, 0.19, 0.95
@@ -253,10 +266,34 @@ ss_cold and 0.78% at ff_hot for the design as built.
      - tt, ff_hot
      - 0.36, 0.46
      - The frequency fell by 5 to 9%, and the drive at code 16 carried it into the model.
+   * - MSB switch drawn at 10.5 um
+     - tt, ff_hot
+     - 0.43, 0.50
+     - The 0.53 um fingers merge their diffusions, so A4 and B4 extract as one net and the MSB's
+       capacitors sit in series at every code. A drawing error, not a model fault (DRC was not
+       run on it).
+   * - MSB switch at bit 3's width, 50 um, drawn only
+     - tt, ff_hot
+     - 0.53, 1.004
+     - Past the limit at ff_hot by a hair, and a layout that no longer matches its schematic.
+   * - MSB switch at 26 um, bit 2's four units of 6.6 um, in schematic and layout
+     - tt, ff_hot, drawn core changed
+     - 0.51, 1.12
+     - Caught. Code 0 went from +0.78% to +1.12% at ff_hot.
 
 The bank's off-state nodes self-bias close to their AC operating point, and the junctions are a
 small share of each bit, so the small-signal C(k) follows the bank in large signal. Whatever acts
 on every code alike reaches the model through the drive at code 16. A slip that the model misses
-must change the large-signal capacitance with the code, and we found none among the slips a
-designer would plausibly make in the drivers, the feed or the top level. The fault stays open in
-``signoff/pending``.
+must change the large-signal capacitance with the code, and most slips in the drivers, the feed
+or the top level do not.
+
+The narrow MSB switch does. Probed at ff_hot and code 0 on the extracted core (a copy of the model
+bench's whole-circuit deck, not committed, run at codes 0 and 16 with the MSB's nodes saved), the off MSB's
+nodes swing 1.41 V peak to peak down to 0.40 V with the 26 um switch, against 1.07 V down to
+0.53 V as built: with a quarter of the switch's drain and source capacitance they follow the tank
+further, over a wider stretch of their capacitance-voltage curve, which the AC run sees only at
+its bias. At code 16 the MSB is on and its nodes stay under 0.37 V either way, so the model's
+large-signal term, taken there, carries none of it. It is the fault ``msb_switch_quarter_width``
+in ``signoff/dublo.toml``, with its patch in ``tests/faults/``; the first lines of the patch say
+why it stands in for the plan's slip. The patch changes the schematic and the drawn core
+alike, as a sizing slip would, so LVS does not flag it.

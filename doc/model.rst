@@ -110,6 +110,14 @@ Limits of the model
   swing into triode, so the fit misses the drive's currents by up to about 10% rms. The check in
   ``dublo/fit.py`` stops only a garbled run (20% rms).
 - The large-signal term is taken at code 16 and applied to every code. The bank's own large-signal
-  change with code is not in the model, which is what the planted fault relies on.
+  change with code is not in the model, which is what the planted fault
+  ``msb_switch_quarter_width`` relies on.
+- The row is met on the extracted core only. On the schematic core
+  (``signoff sim signoff/dublo.toml model --schematic``, run at tt and ff_hot on a tree whose
+  circuits, benches and model are those of 4c4c979; not run at ss_cold) the model misses by
+  0.97% at tt and 2.12% at ff_hot (+2.1%, +1.33% and +0.86% at codes 0, 16 and 31). The schematic core has none of the drawn wiring capacitance, so
+  its tank is smaller and the pair's share of it, which the single large-signal term carries, is
+  larger; we did not trace the miss further. The row judges the extracted core, as the
+  specification asks.
 - The model has no common mode, no supply and no start-up transient worth reading. It is for
   frequency against code and for the trim.
