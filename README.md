@@ -5,8 +5,8 @@ harvester rail.
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 4c4c979 (2026-12-25,
-28.5 min wall on 8 cores), unless the row says otherwise. In that run every whole-circuit bench
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 05825f8 (2026-12-25,
+35.4 min wall on 8 cores), unless the row says otherwise. In that run every whole-circuit bench
 simulates the drawn core from its extracted netlist (capacitance only) and the other five blocks
 from their schematics, with estimated wire loads. The buffer rows come from the buffer's own bench
 on its schematic, and the model row compares the Verilog-A model with the same extracted circuit.
@@ -56,17 +56,18 @@ Records on the model, outside CI (the Recorded runs note):
 | Trim yield, 1000 model parts a corner | 100% within 0.5% at each corner, every part on one code (13, 10 and 17) | `make model-fits`, `make trim-yield` |
 
 The verdicts of that run are SIGNOFF PASS on `signoff/core.toml` (DRC with no error in KLayout's
-deck and Magic's full rules, LVS matched) and SIGNOFF OPEN on `signoff/dublo.toml`. Two items stay
-open in `signoff/pending`. The start margin at 0.57 V is unmet after three recorded attempts,
+deck and Magic's full rules, LVS matched) and SIGNOFF OPEN on `signoff/dublo.toml`. One item stays
+open in `signoff/pending`: the start margin at 0.57 V is unmet after three recorded attempts,
 because the core power limit at tt bounds the feed resistor and the tank capacitance bounds the
-pair, while the binding start at 0.6 V is met at every corner. The model's planted fault is not
-built: no slip among the seven run through the model bench moved the model row past 1% (Design
-failures, No planted model fault). The three planted faults that are built were caught in the same
-run. The drawn gate resistance of the pair (3.7 ohm a device) is in no netlist. With it
-added, the start at ss_cold and 0.6 V takes 25.5 ns and the tt core power is 1.374 mW
-(`make gate-res`). The phase-noise figure is an estimate from `.noise` at the operating point, not
-a periodic noise analysis. The datasheet (`doc/datasheet.md`, `make datasheet`) gives every row
-with its minimum, typical and maximum, the pins, the power-up sequence and the curves.
+pair, while the binding start at 0.6 V is met at every corner. The model's planted fault,
+`msb_switch_quarter_width` (the MSB switch drawn and netlisted at a quarter of its width), moved the
+model row to 1.12% at ff_hot and was caught; the slip that the plan suggested, the MSB's off-state
+bias left out, did not move it (Design failures, The planted model fault). The other three planted
+faults were caught in the same run. The drawn gate resistance of the pair (3.7 ohm a device) is in
+no netlist. With it added, the start at ss_cold and 0.6 V takes 25.5 ns and the tt core power is
+1.374 mW (`make gate-res`). The phase-noise figure is an estimate from `.noise` at the operating
+point, not a periodic noise analysis. The datasheet (`doc/datasheet.md`, `make datasheet`) gives
+every row with its minimum, typical and maximum, the pins, the power-up sequence and the curves.
 
 ## Design
 

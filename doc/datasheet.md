@@ -90,7 +90,7 @@ Min and max are over the corners (and the mismatch samples where the row has the
 | **Model** | | | | | | | | |
 | Verilog-A model against the transistors, largest frequency error (`model`) | 0.2199 | 0.4662 | 0.7823 | % | at most 1 | 3 corners | model | met |
 
-Run: CI run of commit 4c4c979 (.ci/run on a clean clone, 2026-12-25). Verdicts of that run: `signoff/dublo.toml` SIGNOFF OPEN, `signoff/core.toml` SIGNOFF PASS.
+Run: CI run of commit 05825f8 (.ci/run on a clean clone, 2026-12-25). Verdicts of that run: `signoff/dublo.toml` SIGNOFF OPEN, `signoff/core.toml` SIGNOFF PASS.
 
 `start_margin` is unmet: 67.186 ns (ss_cold, VDDC 0.57 V) against at most 50 ns.
 
@@ -131,13 +131,13 @@ What each row measures:
 
 ![Start-up at ss_cold and VDDC 0.6 V](datasheet_startup.png)
 
-Tank voltage from the start of the VDDC ramp at ss_cold, 0 C, VDDC 0.6 V, code 31, no mismatch: t90 24.144 ns, amplitude 0.98077 V. Run: `make start CORNER=ss TEMP=0 VDDC=0.6` (`build/signoff/dublo.sim.startup/spec/startup/ss_cold_temp_0.0_vdd_0.6`); table run: CI run of commit 4c4c979 (.ci/run on a clean clone, 2026-12-25).
+Tank voltage from the start of the VDDC ramp at ss_cold, 0 C, VDDC 0.6 V, code 31, no mismatch: t90 24.144 ns, amplitude 0.98077 V. Run: `make start CORNER=ss TEMP=0 VDDC=0.6` (`build/signoff/dublo.sim.startup/spec/startup/ss_cold_temp_0.0_vdd_0.6`); table run: CI run of commit 05825f8 (.ci/run on a clean clone, 2026-12-25).
 
 ### Frequency against trim code
 
 ![Frequency against trim code](datasheet_sweep.png)
 
-Transistors (solid) from the sweep bench at each corner, model (dashed) from `doc/records/model_sweep.csv`, with the 2.44 GHz target. A higher code adds capacitance and lowers the frequency. Run: CI run of commit 4c4c979 (.ci/run on a clean clone, 2026-12-25), and the model sweep of its fit (`make model-sweep`).
+Transistors (solid) from the sweep bench at each corner, model (dashed) from `doc/records/model_sweep.csv`, with the 2.44 GHz target. A higher code adds capacitance and lowers the frequency. Run: CI run of commit 05825f8 (.ci/run on a clean clone, 2026-12-25), and the model sweep of its fit (`make model-sweep`).
 
 | Corner | Netlist | Code 0 (GHz) | Code 31 (GHz) | Largest step (%) | Smallest step (%) | Crossing code |
 |---|---|---|---|---|---|---|
@@ -155,7 +155,7 @@ Transistors (solid) from the sweep bench at each corner, model (dashed) from `do
 
 ![Frequency against VDDC](datasheet_pushing.png)
 
-Frequency against VDDC at tt, code 16, from the pushing bench (supplies read from `tb/pushing.sp`). Run: CI run of commit 4c4c979 (.ci/run on a clean clone, 2026-12-25).
+Frequency against VDDC at tt, code 16, from the pushing bench (supplies read from `tb/pushing.sp`). Run: CI run of commit 05825f8 (.ci/run on a clean clone, 2026-12-25).
 
 ### Trim yield
 
@@ -192,7 +192,6 @@ DUBLO has no synthesizable logic (static trim pins, transistor dividers, the tri
 From `signoff/pending`:
 
 - `dublo:spec:start_margin`: unmet after three recorded attempts (Recorded runs, Start margin): t90 at ss_cold, 0.57 V, code 31 is 67 ns on the extracted core against 50 ns. The core power limit at tt bounds the feed resistor and the tank capacitance bounds the pair, and the drawn gate resistance (3.7 ohm a device, in no netlist) adds more at this supply. The binding start at 0.6 V is met.
-- `fault_msb_bias`: planted model fault that must fail spec:model: not built, because no circuit slip was found that moves model.error_pct past 1% at any corner (Design failures, No planted model fault). Seven slips were run through the model bench: the MSB's off-state bias left floating, the MSB driver on VDDC, the off-state bias inverter fed from the wrong phase, the MSB's bias output on its gate net, the keeper gated from VDDB, the drivers' first inverter on VDDC and the centre-tap decoupling left out. The largest figure was 0.98% at ff_hot
 
 ---
 
