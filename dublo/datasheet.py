@@ -14,11 +14,11 @@ from pathlib import Path
 import numpy as np
 
 from dublo import fit, trim
-from dublo.cases import sweep_frequencies
+from dublo.cases import CORNERS, sweep_frequencies
 from dublo.waveform import MeasurementError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "ss_cold", "ff_hot")
+
 DEFAULT_RUN = "make check in this workspace"
 START_COMMAND = "make start CORNER=ss TEMP=0 VDDC=0.6"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -574,12 +574,11 @@ def pin_table(netlist, fixture):
 
 def coil(path):
     """Differential inductance, series resistance and coupling of the bench coil, and its Q at the target."""
-    lines = spice_lines(path)
-    halves = [spice_number(element(lines, name, path)[3]) for name in ("L1", "L2")]
-    resistors = [spice_number(element(lines, name, path)[3]) for name in ("R1", "R2")]
-    k = spice_number(element(lines, "K1", path)[3])
-    inductance = sum(halves) + 2 * k * math.sqrt(halves[0] * halves[1])
-    resistance = sum(resistors)
+    try:
+        inductance, resistance = fit.coil(path)  # the model fit's own reading of the coil
+    except fit.FitError as error:
+        raise DatasheetError(str(error)) from None
+    k = spice_number(element(spice_lines(path), "K1", path)[3])
     return inductance, resistance, k, 2 * math.pi * trim.TARGET_HZ * inductance / resistance
 
 

@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
+from .waveform import MeasurementError, read_rows
+
 PHASES = np.linspace(0, 2 * np.pi, 1024, endpoint=False)
 RMS_GUARD = 0.2  # a tail-less pair is no tanh; this only stops a garbled run
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -17,23 +19,10 @@ class FitError(Exception):
 # READING
 def read_columns(path, count):
     """The value columns of an ngspice wrdata file of `count` vectors, with the shared x column."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"no data file {path}")
-    rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise FitError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
-        if len(values) != 2 * count:
-            raise FitError(f"{path}:{number}: {len(values)} columns, {2 * count} expected")
-        rows.append(values)
-    if len(rows) < 3:
-        raise FitError(f"{path} holds {len(rows)} rows")
-    data = np.array(rows)
+    try:
+        data = read_rows(path, 2 * count)
+    except MeasurementError as error:
+        raise FitError(str(error)) from None
     if not np.all(np.isfinite(data)):
         raise FitError(f"{path} holds a value that is not finite")
     return data[:, 0], [data[:, 2 * index + 1] for index in range(count)]

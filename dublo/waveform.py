@@ -8,26 +8,30 @@ class MeasurementError(Exception):
     """The waveform cannot give a trustworthy period."""
 
 
-def read_wrdata(path):
-    """Time and value columns of an ngspice wrdata file (no header)."""
+def read_rows(path, columns):
+    """The rows of an ngspice wrdata file (no header), as an array of `columns` columns."""
     path = Path(path)
     if not path.is_file():
-        raise MeasurementError(f"no waveform file {path}")
+        raise MeasurementError(f"no data file {path}")
     rows = []
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
         if not line.strip():
             continue
-        words = line.split()
         try:
-            values = [float(word) for word in words]
+            values = [float(word) for word in line.split()]
         except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a pair of numbers: {line[:60]!r}") from None
-        if len(values) != 2:
-            raise MeasurementError(f"{path}:{number}: expected time and value, found {len(values)} columns")
+            raise MeasurementError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+        if len(values) != columns:
+            raise MeasurementError(f"{path}:{number}: {len(values)} columns, {columns} expected")
         rows.append(values)
     if len(rows) < 3:
-        raise MeasurementError(f"{path} holds {len(rows)} samples")
-    data = np.array(rows)
+        raise MeasurementError(f"{path} holds {len(rows)} rows")
+    return np.array(rows)
+
+
+def read_wrdata(path):
+    """Time and value columns of an ngspice wrdata file of one vector."""
+    data = read_rows(path, 2)
     return data[:, 0], data[:, 1]
 
 

@@ -2,7 +2,8 @@
 
 module dublo(tp, tn);
     inout tp, tn;
-    electrical tp, tn, tap;
+    electrical tp, tn;
+    electrical mid;  // between the coil's inductance and its series resistance
 
     parameter real l = 9n from (0:inf);       // differential coil inductance
     parameter real r = 13.8 from [0:inf);     // coil series resistance
@@ -11,8 +12,8 @@ module dublo(tp, tn);
     parameter real i = 1m from [0:inf);       // pair current limit
     parameter real vn = 0.1 from (0:inf);     // pair voltage scale
 
-    branch (tp, tap) coil;
-    branch (tap, tn) coil_loss;
+    branch (tp, mid) coil;
+    branch (mid, tn) coil_loss;
     branch (tp, tn) core;
 
     analog begin
