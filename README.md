@@ -53,7 +53,7 @@ Records on the model, outside CI (the Recorded runs note):
 | Record | Result | Run |
 |---|---|---|
 | 32-code sweep, model beside transistors | largest difference 0.47%, 0.22% and 0.785% (tt, ss_cold, ff_hot); crossing codes 13.05, 9.76 and 17.34 against 12.11, 9.67 and 16.12 | `make model-sweep` on the CI run above |
-| Trim yield, 1000 model parts a corner | 100% within 0.5% at each corner, every part on one code (13, 10 and 17) | `make model-fits`, `make trim-yield` |
+| Trim yield, 1000 model parts a corner | 100% within 0.5% at each corner, every part on one code (13, 10 and 17) | `make model-fits`, `make trim-yield` on the tree of 4c4c979, 2026-12-25 |
 
 The verdicts of that run are SIGNOFF PASS on `signoff/core.toml` (DRC with no error in KLayout's
 deck and Magic's full rules, LVS matched) and SIGNOFF OPEN on `signoff/dublo.toml`. One item stays
@@ -65,9 +65,10 @@ model row to 1.12% at ff_hot and was caught; the slip that the plan suggested, t
 bias left out, did not move it (Design failures, The planted model fault). The other three planted
 faults were caught in the same run. The drawn gate resistance of the pair (3.7 ohm a device) is in
 no netlist. With it added, the start at ss_cold and 0.6 V takes 25.5 ns and the tt core power is
-1.374 mW (`make gate-res`). The phase-noise figure is an estimate from `.noise` at the operating
-point, not a periodic noise analysis. The datasheet (`doc/datasheet.md`, `make datasheet`) gives
-every row with its minimum, typical and maximum, the pins, the power-up sequence and the curves.
+1.374 mW (`make gate-res`, the run recorded with commit 35d1e67; Recorded runs, Gate resistance).
+The phase-noise figure is an estimate from `.noise` at the operating point, not a periodic noise
+analysis. The datasheet (`doc/datasheet.md`, `make datasheet`) gives every row with its minimum,
+typical and maximum, the pins, the power-up sequence and the curves.
 
 ## Design
 
