@@ -48,16 +48,17 @@ build/model/dublo.osdi: model/dublo.va
 	mkdir -p build/model
 	$(OPENVAF) model/dublo.va -o $@
 
-# The drawn core, redrawn only when its script changes, so that targets run side by side never
-# read a GDS that another is rewriting
-layout: build/layout/dublo_core.gds
-build/layout/dublo_core.gds: layout/dublo_core.tcl
+# The drawn blocks, each redrawn only when its script changes, so that targets run side by side
+# never read a GDS that another is rewriting
+BLOCKS := dublo_core dublo_buffer dublo_div2 dublo_div4 dublo_feed dublo_trim
+layout: $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard $(BLOCKS:%=layout/%.tcl)))
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		layout/dublo_core.tcl </dev/null >build/layout/dublo_core.log 2>&1
-	@grep '^DUBLO' build/layout/dublo_core.log
-	@test -s $@ || { tail -20 build/layout/dublo_core.log >&2; exit 1; }
+		$< </dev/null >build/layout/$*.log 2>&1
+	@grep '^DUBLO' build/layout/$*.log
+	@test -s $@ || { tail -20 build/layout/$*.log >&2; exit 1; }
 
 # doc/dublo_core_layout.png, drawn from the GDS by doc/dublo_core_layout.py
 PYTHON_EXE ?= python3

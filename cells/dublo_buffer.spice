@@ -7,14 +7,14 @@ XCC IN gate sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 53 fF, passes about 0.8 o
 * The resistor is entered as eight series legs so that its distributed capacitance shows in the loop.
 * A single lumped instance reads the phase margin about 8 degrees high at ss. A longer resistor costs
 * phase margin without lowering the loss at IN, so keep it near 125 kohm.
-XRF1 mid rf1 VSS sky130_fd_pr__res_high_po w=0.35 l=15.6 ; about 125 kohm in all, see above
-XRF2 rf1 rf2 VSS sky130_fd_pr__res_high_po w=0.35 l=15.6
-XRF3 rf2 rf3 VSS sky130_fd_pr__res_high_po w=0.35 l=15.6
-XRF4 rf3 rf4 VSS sky130_fd_pr__res_high_po w=0.35 l=15.6
-XRF5 rf4 rf5 VSS sky130_fd_pr__res_high_po w=0.35 l=15.6
-XRF6 rf5 rf6 VSS sky130_fd_pr__res_high_po w=0.35 l=15.6
-XRF7 rf6 rf7 VSS sky130_fd_pr__res_high_po w=0.35 l=15.6
-XRF8 rf7 gate VSS sky130_fd_pr__res_high_po w=0.35 l=15.6
+XRF1 mid rf1 VSS sky130_fd_pr__res_high_po_0p35 l=15.6 ; about 125 kohm in all, see above
+XRF2 rf1 rf2 VSS sky130_fd_pr__res_high_po_0p35 l=15.6
+XRF3 rf2 rf3 VSS sky130_fd_pr__res_high_po_0p35 l=15.6
+XRF4 rf3 rf4 VSS sky130_fd_pr__res_high_po_0p35 l=15.6
+XRF5 rf4 rf5 VSS sky130_fd_pr__res_high_po_0p35 l=15.6
+XRF6 rf5 rf6 VSS sky130_fd_pr__res_high_po_0p35 l=15.6
+XRF7 rf6 rf7 VSS sky130_fd_pr__res_high_po_0p35 l=15.6
+XRF8 rf7 gate VSS sky130_fd_pr__res_high_po_0p35 l=15.6
 
 * INPUT INVERTER
 XN1 mid gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; gm for a 0.2 V input at ss up to 3 GHz

@@ -1,12 +1,12 @@
 .subckt dublo_div2 INP INN QP QN VDDB VSS
 
 * TAIL BIAS
-XRB VDDB NB VSS sky130_fd_pr__res_high_po w=0.69 l=43.5 ; about 21 kohm for 48 uA at tt, same width as the loads so the swing tracks
+XRB VDDB NB VSS sky130_fd_pr__res_high_po_0p69 l=43.5 ; about 21 kohm for 48 uA at tt, same width as the loads so the swing tracks
 XMB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; wide and long for a low, accurate Vgs
 
 * MASTER LATCH
-XRM1 VDDB MP VSS sky130_fd_pr__res_high_po w=0.69 l=3.6 ; about 2.2 kohm, 0.5 V swing at the 230 uA tail
-XRM2 VDDB MN VSS sky130_fd_pr__res_high_po w=0.69 l=3.6
+XRM1 VDDB MP VSS sky130_fd_pr__res_high_po_0p69 l=3.6 ; about 2.2 kohm, 0.5 V swing at the 230 uA tail
+XRM2 VDDB MN VSS sky130_fd_pr__res_high_po_0p69 l=3.6
 XMM1 MN QN SMT VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; switches fully at 0.45 V differential
 XMM2 MP QP SMT VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMM3 MN MP SMH VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; loop gain well above 1 with the 2.2 kohm loads
@@ -17,8 +17,8 @@ XMM7 TM NB VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=20 ad=11.6 as=11.6 pd=80.
 
 * SLAVE LATCH
 * Same sizes as the master. The master takes its data from QN and QP, which closes the loop with the inversion.
-XRS1 VDDB QP VSS sky130_fd_pr__res_high_po w=0.69 l=3.6
-XRS2 VDDB QN VSS sky130_fd_pr__res_high_po w=0.69 l=3.6
+XRS1 VDDB QP VSS sky130_fd_pr__res_high_po_0p69 l=3.6
+XRS2 VDDB QN VSS sky130_fd_pr__res_high_po_0p69 l=3.6
 XMS1 QN MP SST VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMS2 QP MN SST VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMS3 QN QP SSH VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

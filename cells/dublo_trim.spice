@@ -14,19 +14,6 @@ XD2 TRIM2 G2 S2 LOW VDDC VDDB VSS dublo_trim_driver
 XD3 TRIM3 G3 S3 LOW VDDC VDDB VSS dublo_trim_driver
 XD4 TRIM4 G4 S4 LOW VDDC VDDB VSS dublo_trim_driver
 
-* ROUTE LOADS
-* Estimated wires from the drivers into the drawn core, about 40 um of metal 1 each.
-CWG0 G0 VSS 4f
-CWG1 G1 VSS 4f
-CWG2 G2 VSS 4f
-CWG3 G3 VSS 4f
-CWG4 G4 VSS 4f
-CWS0 S0 VSS 4f
-CWS1 S1 VSS 4f
-CWS2 S2 VSS 4f
-CWS3 S3 VSS 4f
-CWS4 S4 VSS 4f
-
 .ends
 
 .subckt dublo_trim_driver TRIM GATE BIAS LOW VDDC VDDB VSS

@@ -30,55 +30,8 @@ set OUT build/layout
 file mkdir $OUT
 
 # HELPERS
-tech unlock *
-snap internal
-units microns
+source layout/draw.tcl
 cellname rename (UNNAMED) dublo_core
-
-proc g {v} {format %.3f [expr {round($v * 200.0) / 200.0}]}
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
-    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
-    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
-    paint $layer
-}
-proc cbox {layer x y w h} {rect $layer [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]}
-# Vias are drawn last, over the finished wires.
-set VIAS {}
-proc via {stack x y} {foreach n $stack {lappend ::VIAS [list $n $x $y]}}
-proc draw_vias {} {
-    foreach v $::VIAS {
-        lassign $v n x y
-        switch $n {
-            1 {cbox m1 $x $y 0.32 0.32; cbox m2 $x $y 0.32 0.32; cbox via1 $x $y 0.26 0.26}
-            2 {cbox m2 $x $y 0.37 0.37; cbox m3 $x $y 0.37 0.37; cbox via2 $x $y 0.28 0.28}
-            3 {cbox m3 $x $y 0.40 0.62; cbox m4 $x $y 0.40 0.40; cbox via3 $x $y 0.32 0.32}
-        }
-    }
-}
-# generated device: cell, width, height (um)
-set NDEF 0
-proc mkdef {gen args} {
-    set n gen[incr ::NDEF]
-    box 0um 0um 0um 0um
-    magic::gencell sky130::$gen $n {*}$args
-    select cell $n
-    set d [instance list celldef $n]
-    lassign [box values] x1 y1 x2 y2
-    delete
-    return [list $d [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-}
-proc place {def orient x y} {
-    if {$orient eq ""} {
-        getcell $def child 0 0 parent [g $x]um [g $y]um
-    } else {
-        getcell $def $orient child 0 0 parent [g $x]um [g $y]um
-    }
-}
-proc lbl {name layer x y} {
-    box [g [expr {$x - 0.1}]]um [g [expr {$y - 0.1}]]um [g [expr {$x + 0.1}]]um [g [expr {$y + 0.1}]]um
-    label $name c $layer
-}
 
 # CROSS-COUPLED PAIR
 # One row of two-finger units (source, gate, drain, gate, source) with a dummy at each end. The
