@@ -13,7 +13,7 @@ corner = $(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_hot,
 temp = $(if $(TEMP),--at temp=$(TEMP))
 vddc = $(if $(VDDC),--at vdd=$(VDDC))
 
-.PHONY: typ start trim sweep cases test check osdi layout picture pex margin early-kick settle crossings gate-res model model-fits model-sweep trim-yield datasheet
+.PHONY: typ start trim sweep cases test check osdi layout picture pex margin early-kick settle crossings gate-res model model-fits model-sweep trim-yield drift datasheet
 
 typ: layout
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt
@@ -113,6 +113,10 @@ model-fits: layout osdi $(VENV)/bin/python
 # The model at all 32 codes beside the transistor sweep of the last sign-off run (make check)
 model-sweep: osdi $(VENV)/bin/python
 	$(VENV)/bin/python -m dublo.records sweep
+
+# A part trimmed at tt and 27 C, measured at its code at 0 and 70 C in the same run
+drift: layout $(VENV)/bin/python
+	$(SIGNOFF) sim tb/records.toml drift --corner tt --out build/signoff/drift
 
 # The production trim on 1000 model parts a corner, from the mismatch of model-fits
 trim-yield: osdi $(VENV)/bin/python

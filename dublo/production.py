@@ -6,12 +6,17 @@ from . import simulate, trim
 from .waveform import MeasurementError
 
 
-def main():
+def environment():
+    """Header, netlist, run folder and VDDB of the signoff run."""
     try:
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder, vddb = Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDDB"])
+        return header, netlist, Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDDB"])
     except (KeyError, ValueError) as error:
         sys.exit(f"the trim runs under signoff, which sets SIGNOFF_HEADER, _NETLIST, _DIR and _VDDB: {error}")
+
+
+def trim_part(header, netlist, folder, vddb):
+    """The production trim on the simulated die. Returns the search result and the tank files."""
     tanks = {}
 
     def measure(code):
@@ -19,8 +24,12 @@ def main():
         tanks[code] = tank
         return simulate.f8_frequency(f8, vddb)
 
+    return trim.search(measure), tanks
+
+
+def main():
     try:
-        result = trim.search(measure)
+        result, tanks = trim_part(*environment())
         chosen = simulate.tank_frequency(tanks[result.code])
         untrimmed = simulate.tank_frequency(tanks[trim.MID_CODE])
     except (simulate.SimulationError, MeasurementError, trim.TrimError) as error:

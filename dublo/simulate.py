@@ -13,7 +13,7 @@ TANK_CYCLES = 64
 DECK = """\
 * dublo whole circuit at trim code {code}
 .include "{header}"
-.include "{netlist}"
+{temp}.include "{netlist}"
 .include "{root}/src/dublo.spice"
 .include "{root}/src/coil.spice"
 .param code={code} vddc_end={{vdd}}
@@ -33,14 +33,19 @@ class SimulationError(Exception):
     """ngspice did not finish the run."""
 
 
-def run(code, folder, header, netlist):
-    """Simulate the whole circuit at one trim code. Returns the F8 and tank waveform files."""
+def run(code, folder, header, netlist, temp=None):
+    """Simulate the whole circuit at one trim code. Returns the F8 and tank waveform files.
+
+    With `temp`, the deck sets its own temperature after the header's.
+    """
     folder = Path(folder)
-    f8, tank = folder / f"f8_code{code}.txt", folder / f"tank_code{code}.txt"
+    name = f"code{code}" if temp is None else f"code{code}_{temp:g}c"
+    f8, tank = folder / f"f8_{name}.txt", folder / f"tank_{name}.txt"
     for stale in (f8, tank):
         stale.unlink(missing_ok=True)
-    deck = folder / f"code{code}.sp"
-    deck.write_text(DECK.format(code=code, header=header, netlist=netlist, root=ROOT, stop=STOP_S, f8_name=f8.name, tank_name=tank.name))
+    deck = folder / f"{name}.sp"
+    line = "" if temp is None else f".temp {temp:g}\n"
+    deck.write_text(DECK.format(code=code, header=header, temp=line, netlist=netlist, root=ROOT, stop=STOP_S, f8_name=f8.name, tank_name=tank.name))
     ngspice(deck)
     return f8, tank
 
