@@ -60,10 +60,10 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@grep '^DUBLO' build/layout/$*.log
 	@test -s $@ || { tail -20 build/layout/$*.log >&2; exit 1; }
 
-# doc/dublo_core_layout.png, drawn from the GDS by doc/dublo_core_layout.py
+# doc/<block>_layout.png for every block, drawn from its GDS by doc/layout_picture.py
 PYTHON_EXE ?= python3
 picture: layout
-	$(PYTHON_EXE) doc/dublo_core_layout.py
+	$(PYTHON_EXE) doc/layout_picture.py $(BLOCKS)
 
 # DRC, LVS and extraction of the drawn core with its own row, then every bench of the macro
 # on the extracted core. Both runs go through, so one failure does not hide the other.
@@ -117,6 +117,7 @@ model-sweep: osdi $(VENV)/bin/python
 # A part trimmed at tt and 27 C, measured at its code at 0 and 70 C in the same run
 drift: layout $(VENV)/bin/python
 	$(SIGNOFF) sim tb/records.toml drift --corner tt --out build/signoff/drift
+	$(VENV)/bin/python -m dublo.records drift
 
 # The production trim on 1000 model parts a corner, from the mismatch of model-fits
 trim-yield: osdi $(VENV)/bin/python

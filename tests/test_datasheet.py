@@ -1,8 +1,9 @@
+import math
 from pathlib import Path
 
 import pytest
 
-from dublo.datasheet import DatasheetError, read_values, summarize, table_line
+from dublo.datasheet import DatasheetError, read_table, read_values, status_word, summarize
 
 CASES = Path(__file__).parent / "cases"
 GOOD = CASES / "datasheet_values.csv"
@@ -14,9 +15,8 @@ def test_a_missing_values_file_fails(tmp_path):
 
 
 def test_a_missing_row_fails():
-    rows = read_values(GOOD)
     with pytest.raises(DatasheetError, match="no row pushing"):
-        summarize(rows, "pushing")
+        summarize(read_values(GOOD), "pushing")
 
 
 def test_an_unread_line_fails(tmp_path):
@@ -26,20 +26,39 @@ def test_an_unread_line_fails(tmp_path):
         read_values(path)
 
 
-def test_the_first_comment_line_is_skipped_and_a_row_gives_min_typ_max():
+def test_the_comment_line_is_skipped_and_typ_is_the_mean_of_the_tt_samples():
     rows = read_values(GOOD)
     assert sorted(rows) == ["amplitude", "startup", "typical"]
     startup = summarize(rows, "startup")
-    assert (startup.least, startup.typical, startup.greatest) == (13.5, 16, 24.5)  # typ: mean of the tt samples
+    assert startup.typical == 16
     assert startup.measured_at == "3 corners, 2 samples each, VDDC 0.6 V"
-    line = table_line("Start-up t90", "startup", startup, "at most 50", "extracted core", "met")
-    assert line == ("| Start-up t90 (`startup`) | 13.5 | 16 | 24.5 | ns | at most 50 "
-                    "| 3 corners, 2 samples each, VDDC 0.6 V | extracted core | met |")
+    assert startup.netlist == "schematic"
 
 
 def test_a_row_measured_only_away_from_tt_has_no_typical(tmp_path):
     path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\nstart_margin,ss_cold vdd=0.57,67.186,ns,schematic\n")
+    path.write_text("row,where,value,unit,netlist\nstart_margin,ss_cold vdd=0.57,67.186,ns,layout\n")
     margin = summarize(read_values(path), "start_margin")
-    line = table_line("Start margin", "start_margin", margin, "at most 50", "extracted core", "unmet")
-    assert "| 67.186 | — | 67.186 |" in line
+    assert math.isnan(margin.typical)
+    assert margin.measured_at == "ss_cold, VDDC 0.57 V"
+
+
+def test_a_row_on_two_netlists_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ntypical,tt,2.41,GHz,layout\ntypical,ss_cold,2.40,GHz,schematic\n")
+    with pytest.raises(DatasheetError, match="simulated on"):
+        summarize(read_values(path), "typical")
+
+
+def test_status_words_in_both_directions():
+    assert status_word("missed on the schematic", "step") == "unmet"
+    assert status_word("met (stretch)", "phase_noise") == "met (stretch)"
+    with pytest.raises(DatasheetError, match="cannot read the status"):
+        status_word("passed", "step")
+
+
+def test_a_garbled_table_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text("| Row | Limit | Worst |\n|---|---|---|\n")
+    with pytest.raises(DatasheetError, match="header"):
+        read_table(path)
