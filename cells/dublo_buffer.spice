@@ -1,7 +1,8 @@
 .subckt dublo_buffer IN OUT VDDB VSS
 
 * INPUT COUPLING
-XCC IN gate sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 53 fF, passes about 0.8 of IN to the gate and keeps IN under 10 fF
+* The top plate (first terminal) is on gate, so that the bottom plate's wiring loads the tank and not the gate.
+XCC gate IN sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 53 fF, passes about 0.8 of IN to the gate, with about 13 fF at IN once drawn
 
 * SELF-BIAS
 * The resistor is entered as eight series legs so that its distributed capacitance shows in the loop.

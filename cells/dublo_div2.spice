@@ -1,7 +1,12 @@
 .subckt dublo_div2 INP INN QP QN VDDB VSS
 
 * TAIL BIAS
-XRB VDDB NB VSS sky130_fd_pr__res_high_po_0p69 l=43.5 ; about 21 kohm for 48 uA at tt, same width as the loads so the swing tracks
+* Drawn as four legs. Each leg carries its own 390 ohm of contact heads, so 4 x 10.28 um give the
+* 21.8 kohm that one 43.5 um resistor would.
+XRB1 VDDB NB1 VSS sky130_fd_pr__res_high_po_0p69 l=10.28 ; about 21 kohm in all for 48 uA at tt, same width as the loads so the swing tracks
+XRB2 NB1 NB2 VSS sky130_fd_pr__res_high_po_0p69 l=10.28
+XRB3 NB2 NB3 VSS sky130_fd_pr__res_high_po_0p69 l=10.28
+XRB4 NB3 NB VSS sky130_fd_pr__res_high_po_0p69 l=10.28
 XMB NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; wide and long for a low, accurate Vgs
 
 * MASTER LATCH

@@ -16,8 +16,10 @@ rsrc src in 700
 xdut in out vddb 0 dublo_buffer
 
 * LOAD
-* 20 fF transmitter driver plus 10 fF for the dublo_div2 clock input until that cell exists.
-cload out 0 30f
+* What the whole circuit hangs on CLKP: 20 fF of transmitter driver, the 10 fF route estimate in
+* src/dublo.spice and the dublo_div2 clock input. The divider's cin_ff in tb/div2.sp is at most
+* 4.3 fF on its schematic and 6.8 fF drawn, taken as 7 fF.
+cload out 0 37f
 
 * LOOP PROBES
 iinjg 0 xdut.gate dc 0 ac 0

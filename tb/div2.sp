@@ -1,5 +1,6 @@
 div2 bench
 .include ../cells/dublo_div2.spice
+.include ../cells/dublo_buffer.spice
 
 .param fin=2.44e9
 .csparam fin={fin}
@@ -17,9 +18,11 @@ rinn inn_src inn 200
 xdut inp inn qp qn vddb 0 dublo_div2
 
 * OUTPUT LOADS
-* Estimated input of the CML-to-CMOS buffer on QP and of its dummy on QN, until dublo_buffer exists.
-cqp qp 0 10f
-cqn qn 0 10f
+* As in the macro: the CML-to-CMOS converter on QP, its MIM dummy on QN, and the route estimates.
+xconv qp q2 vddb 0 dublo_buffer
+xdummy qn 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+cqp qp 0 2f
+cqn qn 0 2f
 
 * Tilt the operating point to start the loop. The symmetric divider would otherwise sit at its metastable point.
 .ic v(qn)={vddb-0.5}
