@@ -51,7 +51,7 @@ build/model/dublo.osdi: model/dublo.va
 # The drawn blocks, each redrawn only when its script changes, so that targets run side by side
 # never read a GDS that another is rewriting
 BLOCKS := dublo_core dublo_buffer dublo_div2 dublo_div4 dublo_feed dublo_trim
-layout: $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard $(BLOCKS:%=layout/%.tcl)))
+layout: $(BLOCKS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f $@
@@ -65,22 +65,36 @@ PYTHON_EXE ?= python3
 picture: layout
 	$(PYTHON_EXE) doc/layout_picture.py $(BLOCKS)
 
-# DRC, LVS and extraction of the drawn core with its own row, then every bench of the macro
-# on the extracted core. Both runs go through, so one failure does not hide the other.
+# Every drawn block's own sign-off run, then every bench of the macro on the six extracted blocks.
+# The macro's run is by far the longest, so the block runs and the dividers' rows go beside it on two
+# cores. Every run goes through, so one failure does not hide another.
+BLOCK_CONFIGS := core buffer div2 div4 feed trim
 pex: layout osdi $(VENV)/bin/python
-	$(SIGNOFF) run signoff/core.toml; core=$$?; $(SIGNOFF) run $(CONFIG); macro=$$?; \
-	test $$core -eq 0 -a $$macro -eq 0
+	mkdir -p build/signoff
+	$(SIGNOFF) run $(CONFIG) -j 8 >build/signoff/macro.log 2>&1 & macro=$$!; status=0; \
+	for config in $(BLOCK_CONFIGS); do $(SIGNOFF) run signoff/$$config.toml -j 2 || status=1; done; \
+	$(MAKE) --no-print-directory rows-div2 rows-div4 || status=1; \
+	wait $$macro || status=1; cat build/signoff/macro.log; exit $$status
+
+# The dividers' rows, one corner a run on the extracted block. signoff refuses them in a run of the
+# three corners, whose VDDC the dividers do not have (signoff/pending), and a sim of one corner stops
+# with an error on a missed row.
+ROW_CORNERS := tt ss_cold ff_hot
+rows-%: layout
+	for corner in $(ROW_CORNERS); do \
+		$(SIGNOFF) sim signoff/$*.toml $* --corner $$corner --out build/signoff/$*_rows_$$corner || exit 1; \
+	done
 
 # Start-up against VDDC at every corner, for the critical supply and the lowest supply that
 # meets 50 ns
 MARGIN_SUPPLIES ?= 0.46,0.48,0.5,0.52,0.54,0.56,0.57,0.58,0.6
 margin: layout
-	$(SIGNOFF) sim $(CONFIG) startup --corner tt,ss_cold,ff_hot --samples 0 --at vdd=$(MARGIN_SUPPLIES) -j 4 \
+	$(SIGNOFF) sim $(CONFIG) startup --corner tt,ss_cold,ff_hot --samples 0 --at vdd=$(MARGIN_SUPPLIES) --at stop_ns=120 -j 4 \
 		--out build/signoff/margin
 
 # The early kick: the start-up bench at ss_cold with the kick at the start of the ramp
 early-kick: layout
-	$(SIGNOFF) sim $(CONFIG) startup --corner ss_cold --samples 0 --at kick_at=0 --out build/signoff/early_kick
+	$(SIGNOFF) sim $(CONFIG) startup --corner ss_cold --samples 0 --at kick_at=0 --at stop_ns=120 --out build/signoff/early_kick
 
 # The sweep's fast start against long runs from the ramp
 settle: layout
@@ -124,17 +138,11 @@ trim-yield: osdi $(VENV)/bin/python
 	$(VENV)/bin/python -m dublo.records yield --parts 1000 --seed 1
 
 # DATASHEET
-# doc/datasheet.md and its plots from the last sign-off run (make pex), the start-up curve at
-# ss_cold and 0.6 V (make start), the model sweep of that run and the trim-yield record in
-# doc/records. A missing run is made here.
+# doc/datasheet.md and its plots from the last sign-off runs (make pex) and the records in doc/records
 RUN ?= make check in this workspace
-START_TANK := build/signoff/dublo.sim.startup/spec/startup/ss_cold_temp_0.0_vdd_0.6/startup_tank
-datasheet: build/signoff/dublo/report.json $(START_TANK) osdi $(VENV)/bin/python
+datasheet: build/signoff/dublo/report.json osdi $(VENV)/bin/python
 	$(VENV)/bin/python -m dublo.records sweep
 	$(VENV)/bin/python -m dublo.datasheet --run "$(RUN)"
 
 build/signoff/dublo/report.json:
 	$(MAKE) pex
-
-$(START_TANK):
-	$(MAKE) start CORNER=ss TEMP=0 VDDC=0.6

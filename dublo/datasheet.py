@@ -19,7 +19,6 @@ from dublo.waveform import MeasurementError, read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 
 DEFAULT_RUN = "make check in this workspace"
-START_COMMAND = "make start CORNER=ss TEMP=0 VDDC=0.6"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 PINS = ["TP", "TN", "CT", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "CLKP", "CLKN", "F8", "VDDC", "VDDB", "VSS"]
@@ -37,6 +36,10 @@ BLOCKS = {
     "dublo_feed": "feed resistor and centre-tap decoupling",
     "dublo_trim": "five bit drivers with gate keepers and off-state bias, and the channel divider",
 }
+
+# The dividers' rows stand in signoff/pending, and make rows-div2 and rows-div4 run them one corner
+# a run, each in a folder of its own.
+STAND_INS = {config: [f"{config}_rows_{corner}" for corner in CORNERS] for config in ("div2", "div4")}
 
 # THE ROWS, IN THE ORDER OF THE TABLE
 # (group, configuration, row, label). Every row of every values.csv must be here, so that a new
@@ -221,6 +224,23 @@ def read_table(path):
     return table
 
 
+def merged_table(paths):
+    """One table from the one-corner tables of a row's stand-in runs: least, greatest and the first
+    status that is not met."""
+    merged = {}
+    for path in paths:
+        for about, row in read_table(path).items():
+            if about not in merged:
+                merged[about] = dict(row)
+                continue
+            kept = merged[about]
+            kept["Least"] = fmt(min(float(kept["Least"]), float(row["Least"])))
+            kept["Greatest"] = fmt(max(float(kept["Greatest"]), float(row["Greatest"])))
+            if kept["Status"].startswith("met") and not row["Status"].startswith("met"):
+                kept.update(Status=row["Status"], Worst=row["Worst"], Where=row["Where"])
+    return merged
+
+
 def read_specs(config):
     """Each [[spec]] of a configuration and of the file it includes, by name."""
     data = tomllib.loads(need_file(ROOT / config, "sign-off configuration").read_text())
@@ -349,8 +369,14 @@ def power_up():
 
 def electrical(signoff, corners, run, verdicts):
     """The table of every row of every configuration, with the run and its verdicts."""
-    values = {config: read_values(signoff / config / "spec/values.csv") for config in CONFIGS}
-    tables = {config: read_table(signoff / config / "spec/table.md") for config in CONFIGS}
+    values, tables = {}, {}
+    for config in CONFIGS:
+        folders = [signoff / folder / "spec" for folder in STAND_INS.get(config, [config])]
+        values[config] = {}
+        for folder in folders:
+            for name, found in read_values(folder / "values.csv").items():
+                values[config].setdefault(name, []).extend(found)
+        tables[config] = merged_table([folder / "table.md" for folder in folders])
     specs = {config: read_specs(f"signoff/{config}.toml") for config in CONFIGS}
     placed = {(config, name) for _, config, name, _ in ROWS}
     for config in CONFIGS:
@@ -380,8 +406,8 @@ def electrical(signoff, corners, run, verdicts):
             raise DatasheetError(f"row {name} is not a [[spec]] of signoff/{config}.toml or the file it includes")
         row = tables[config].get(spec["about"].strip())
         if row is None:
-            raise DatasheetError(f"{signoff / config / 'spec/table.md'}: no row for {name}")
-        summary = summarize(values[config], name, signoff / config / "spec/values.csv")
+            raise DatasheetError(f"the table.md of signoff/{config}.toml: no row for {name}")
+        summary = summarize(values[config], name, f"the values.csv of signoff/{config}.toml")
         status = status_word(row["Status"], name)
         typical = "—" if math.isnan(summary.typical) else fmt(summary.typical)
         netlist = netlist_words(config, spec["figure"].split(".")[0], summary.netlist)
@@ -479,11 +505,11 @@ def printed(log, name, what):
 
 
 def startup_curve(signoff, run, work, out):
-    folder = signoff / "dublo.sim.startup/spec/startup/ss_cold_temp_0.0_vdd_0.6"
+    folder = signoff / "dublo/spec/startup/ss_cold_vdd_0.6"  # the amplitude row's run, no mismatch
     try:
         time, value = read_wrdata(folder / "startup_tank")
     except MeasurementError as error:
-        raise DatasheetError(f"start-up waveform: {error}; run {START_COMMAND}") from None
+        raise DatasheetError(f"start-up waveform: {error}") from None
     t90, amplitude = printed(folder / "run.log", "t90_ns", "start-up log"), printed(folder / "run.log", "amp_v", "start-up log")
     index = np.searchsorted(time, np.arange(0, time[-1] + 0.5e-9, 0.5e-9))
     envelope = [(time[a:b].mean() * 1e9, value[a:b].min(), value[a:b].max())
@@ -498,7 +524,7 @@ set label 't90 = {fmt(t90)} ns' at {t90},graph 0.92 offset 1,0
 plot 'DATA_envelope.dat' using 1:2:3 with filledcurves lc rgb '#4477aa' title 'tank, least and greatest over 0.5 ns'""")
     return ["### Start-up", "", f"![Start-up at ss_cold and VDDC 0.6 V]({picture})", "",
             f"Tank voltage from the start of the VDDC ramp at ss_cold, 0 C, VDDC 0.6 V, code 31, no mismatch: t90 "
-            f"{fmt(t90)} ns, amplitude {fmt(amplitude)} V. Run: `{START_COMMAND}` after {run}.", ""]
+            f"{fmt(t90)} ns, amplitude {fmt(amplitude)} V. Run: {run}, the start-up bench of the amplitude row.", ""]
 
 
 def model_sweep(path):

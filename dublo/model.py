@@ -66,7 +66,7 @@ DRIVE_RUN = """\
 alterparam amp = {amplitude}
 reset
 save i(vsense_p) i(vsense_n)
-tran 1p {stop} 0 1p
+tran 2p {stop} 0 2p
 let idiff = (i(vsense_p) - i(vsense_n)) / 2
 wrdata drive_{index} idiff
 destroy $curplot

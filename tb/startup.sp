@@ -4,11 +4,19 @@ dublo start-up from the VDDC ramp at code 31
 .param code=31 vddc_end={vdd}
 .include fixture.spice
 
+* RUN LENGTH
+* The final amplitude is taken over the last 10 ns. A start near 50 ns has settled well before
+* 80 ns, and a row that looks at slower starts sets stop_ns itself.
+.param stop_ns=80
+.csparam stop_ns={stop_ns}
+
 .control
+let stop = stop_ns * 1e-9
+let settled = stop - 10n
 save v(tp) v(tn)
-tran 2p 120n 0 2p
+tran 2p $&stop 0 2p
 let vdiff = v(tp) - v(tn)
-meas tran amp_v max vdiff from=110n to=120n
+meas tran amp_v max vdiff from=$&settled to=$&stop
 wrdata startup_tank vdiff ; for the datasheet's start-up curve
 
 * A seed that never grows leaves no t90.
