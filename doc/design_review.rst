@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work, and a second review of the plan followed once the
 first cut existed. Each finding below is a failing case worked through the plan, with its fix and
 the test or run that covers it now. Rows R1 to R8 come from the first review, S1 and S2 from the
-second, and T1 to T10 from the review of the first cut and of the plan for the drawn core. Where a
-run is named, it is a bench of ``signoff/dublo.toml`` or ``signoff/core.toml``, a test under
+second, T1 to T10 from the review of the first cut and of the plan for the drawn core, and U1 to U3
+and V1 to V5 from the review of the landed specification and of the plan for the other blocks
+drawn. Where a run is named, it is a bench of a configuration in ``signoff/``, a test under
 ``tests/``, or a make target whose figures are kept in the Recorded runs note.
 
 .. list-table::
@@ -31,9 +32,10 @@ run is named, it is a bench of ``signoff/dublo.toml`` or ``signoff/core.toml``, 
      - serious
      - No varactor. The fixed capacitance is the bank's own 2 x 2 um MIM unit.
      - ``pushing`` and ``sweep``, and ``model`` with its planted fault
-       ``msb_switch_quarter_width``. The plan's slip for that fault, the MSB switch's off-state
-       bias left out, does not move ``model`` past its limit; the MSB switch sized at a quarter
-       of its width does (Design failures, The planted model fault).
+       ``msb_switch_lsb_size``. The plan's slip for that fault, the MSB switch's off-state
+       bias left out, does not move ``model`` past its limit, and on six extracted blocks the MSB
+       switch at a quarter of its width no longer does either (a listed miss); the MSB switch at
+       the LSB's size does (Design failures, The planted model fault).
    * - R3
      - ss_cold. A 2 x 2 um MIM unit moves by +21.6% and -19%, which pushed the largest step past
        0.6% and leaves the crossing of slow transistors with low capacitance untrimmable.
@@ -163,3 +165,73 @@ run is named, it is a bench of ``signoff/dublo.toml`` or ``signoff/core.toml``, 
      - No initial condition. The sweep and pushing benches keep the operating point and seed the
        tank with a kick.
      - As T6.
+   * - U1
+     - tt, VDDC 0.7 V. The frequency at a fixed code falls by about 137 ppm/C, so a part trimmed
+       once at 27 C leaves the 0.5% band near 70 C. The kit's MIM has no temperature
+       coefficient, so the drift is the pair's and the switches' capacitance.
+     - serious for the product
+     - None in this package. ``make drift`` trims a part at tt and 27 C and reads its code at 0
+       and 70 C in one run, on the six extracted blocks, and the datasheet gives df/dT and the
+       error at each end. Reducing the drift is a candidate mode for the next package.
+     - ``make drift`` (Recorded runs, Temperature drift), outside CI.
+   * - U2
+     - The specified 1 uA, 1 ns kick leaves about 0.1 mV of ringing, near the tank's thermal
+       noise. A smaller seed might stretch the start past 50 ns.
+     - checked, holds
+     - None. With the kick cut to 50 nA (about 5 uV) the start at 0.6 V, code 31 took 28.6 ns at
+       ss_cold, 17.5 ns at tt and 14.0 ns at ff_hot (24.1, 15.8 and 13.6 ns with the specified
+       kick), and 31.2 ns at ss_cold with 10 nA. At 0.57 V and 50 nA it took 86.4 ns. These are
+       the review's scratch runs on the landed tree (core extracted, other blocks schematic), not
+       repeated here.
+     - No row. ``startup`` keeps the specified kick.
+   * - U3
+     - ss_cold, 0.57 V, code 31. Forward body bias of the pair (0.2 V) took t90 from 67 to 22 ns
+       in the review's scratch runs, at a higher tt core power and a deep n-well round the pair.
+     - checked, a lever
+     - Not built. It is a candidate mode for the next package.
+     - None yet. ``start_margin`` stays unmet (``signoff/pending``).
+   * - V1
+     - A circuit fault that patches only a cell's schematic stops working once the cell is drawn,
+       because every bench simulates the extraction of the unpatched layout.
+     - serious
+     - Every fault that patches a drawn cell patches its layout script too and redraws the
+       layouts (``build`` in its entry): ``off_bias_on_vddb`` now patches ``layout/dublo_trim.tcl``.
+       The new fault ``div2_slave_same_phase`` clocks both latches of the divide-by-2 from one
+       phase in the cell and its script alike.
+     - The faults of every configuration in CI, and the distance past each limit in Recorded
+       runs (Planted faults on six extracted blocks).
+   * - V2
+     - Five more configurations in series with the macro's and every run slower with six
+       extracted blocks put CI near an hour.
+     - serious
+     - The block configurations and the dividers' rows run beside the macro's run (``make pex``),
+       and the chain bench (divider and its mismatch, 27 runs) starts from the operating point
+       with a short kick. The feed's power and the carry step run that way from the first.
+     - The CI time and its longest runs in Recorded runs (CI time).
+   * - V3
+     - A start row seeded at the tank's thermal noise would copy the start-up row: the specified
+       kick already leaves about that much.
+     - checked, dropped
+     - None. U2 records the smaller seeds.
+     - As U2.
+   * - V4
+     - The routes of TP, TN and CT are in no netlist, and code 16 at tt had about 13 fF
+       differential left above the typical row's 2.38 GHz.
+     - serious
+     - 8 fF on each of TP, TN and CT in ``src/dublo.spice``, from a floorplan with the core on the
+       coil edge and the buffers mirrored beside it. Code 16 at tt fell from 2.412 to 2.402 GHz on
+       the schematic blocks and to 2.397 GHz with all six drawn, so the bank was not re-centred.
+     - ``typ`` (``typical``) and ``sweep`` (``range``), and the baseline run in Recorded runs.
+   * - V5
+     - The buffer, the divide-by-2 and the feed used the generic res_high_po, which the
+       generator does not draw, and the review's fixed-width models gave +11% on the buffer's
+       feedback and -13% on the feed at ff_hot.
+     - serious
+     - Renamed to res_high_po_0p35, _0p69 and _5p73. The sign-off loads the kit's combined model
+       set, where each fixed-width device is the generic res_high_po at its width, so a bench of
+       each pair of names at the three corners gave equal values (16.48 kohm a buffer leg and
+       150 ohm a feed leg at tt, 59 ohm of it the contact head). The +11% is the kit's separate
+       fixed-width model files, which the sign-off does not load. No size moved. The divide-by-2's
+       bias resistor became four drawn legs of 10.28 um, since each leg has its own heads.
+     - LVS of each drawn block, and the baseline run in Recorded runs.
+

@@ -297,3 +297,79 @@ large-signal term, taken there, carries none of it. It is the fault ``msb_switch
 in ``signoff/dublo.toml``, with its patch in ``tests/faults/``; the first lines of the patch say
 why it stands in for the plan's slip. The patch changes the schematic and the drawn core
 alike, as a sizing slip would, so LVS does not flag it.
+
+With all six blocks drawn the model agrees better at ff_hot (0.61% against 0.78%), and the same
+fault reached only 0.96% there, under the 1% it must pass (``signoff run signoff/dublo.toml`` in
+``make check`` on the working tree, before the model's drive step went from 1 to 2 ps). It stays
+in ``signoff/dublo.toml`` as a listed miss in ``signoff/pending``. Two narrower copies of the slip
+were run through the model bench with its 2 ps drive step, on patched copies of the tree, at tt
+and ff_hot (``signoff sim signoff/dublo.toml model --corner tt,ff_hot``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip
+     - model.error_pct, tt and ff_hot
+   * - As built
+     - 0.42, 0.60
+   * - MSB switch with bit 1's line (8.6 um, two fingers)
+     - 0.29, 1.002
+   * - MSB switch with bit 0's line (2.5 um, one finger)
+     - 0.19, 1.36
+
+The second is past the limit by a hair, the third clearly. It is the fault ``msb_switch_lsb_size``,
+a copy of the LSB's switch line onto the MSB in the schematic and the layout script alike.
+
+Drawing the other five blocks
+-----------------------------
+
+Each block was drawn by its own script and brought to a clean DRC and a matched LVS with
+``signoff extract`` and ``signoff run`` on its configuration. What failed on the way:
+
+- Vias off the grid. Magic snaps a via cut whose centre is off the 5 nm grid and drops the cuts
+  that end up too small, with only "problems occurred" in its log. The buffer's feedback resistor
+  lost its via 1 and via 2 at the gate end (an open in LVS), and the feed's decoupling lost some of
+  its via 3 field (DRC and LVS still passed). Both scripts now snap the resistor's position and the
+  field's origin to the grid.
+- dublo_buffer, LVS: the output stage's gate spine was placed from the wrong contact strip and
+  shorted the predriver's output to VDDB. It is now placed from the leftmost strip of both devices.
+- dublo_buffer, DRC: the drawn n-well stopped 0.05 um above the generator's wells and left notches
+  (nwell.2a), and the gate's via stack sat 0.4 um from the MIM's bottom plate against 1.2 um
+  (capm.2b, capm.11). The well now reaches 0.6 um below the pfets, and the MIM moved 1 um left.
+- dublo_buffer, loading of the tank: drawn, the buffer's input reads about 13 fF and 33 kohm at
+  2.44 GHz against 9 fF and 60 to 68 kohm on the schematic (``tb/buffer.sp`` on the extraction).
+  The bottom plate's wiring (1.6 fF), the gate's wiring to the rails (1.4 fF), 0.3 fF from the gate
+  to the first stage's output, which that stage multiplies, and the resistor's heads account for
+  it. Contacting the single-finger gates at one end and moving the drain line off the gate
+  contacts took the input from 14.2 to 13.4 fF. The rest stays: code 16 at tt fell from 2.402 to
+  2.397 GHz and the start at ss_cold, 0.57 V from 69.6 to 73.6 ns (single-corner runs of ``typ``
+  and ``startup`` with all six blocks drawn).
+- dublo_div2, DRC: the unused gate pad of a single-finger device at L = 0.15 um is 0.067 um2 of
+  metal 1, under the 0.083 um2 of met1.6. Both pads of each switch are lengthened.
+- dublo_div2, LVS: one row of bias diodes left its drain strip floating. Both rows now reach the
+  bias bar on metal 3.
+- dublo_div2, floorplan: two rows of ten-finger tails kept the latches 18 um apart, with 24.6 um
+  latch-to-latch tracks, about 8 fF an output and 12 fF of clock input. The latches now sit in the
+  middle over tails of four rows of five-finger units, which gave about 1 fF a track and 6.8 fF of
+  clock input. Widening the track pitch alone did not help, since the length set the capacitance.
+- dublo_div2, clock balance: with both clock tracks on one side, INN carried 0.44 fF more than INP
+  and the two were coupled by 0.75 fF. INP now runs above the clock row and INN below it (2.37 and
+  2.39 fF).
+- dublo_div2, bias resistor: a drawn res_high_po_0p69 leg carries its own contact heads (about
+  390 ohm), so four legs of 43.5 / 4 um read low against one 43.5 um resistor. The schematic now
+  has the four legs of 10.28 um that keep 21.8 kohm at tt.
+- dublo_div4: the flop outputs q1 and q2 span their own first stage and the next stage's gates and
+  extract at 6.3 and 4.3 fF, over the 2 to 3 fF planned. The drawn block divides at 2.4 GHz at
+  ss_cold but not at 2.6 GHz, where the schematic still did. In the macro it sees the tank
+  frequency over 2, and its row at 1.3 GHz is met at every corner.
+- dublo_feed, DRC: the tap ring's side pieces only butted against the top and bottom pieces, so
+  the inset local interconnect left 0.1 um notches at the corners (li.3). The side pieces now
+  overlap the corners.
+- dublo_trim, DRC: an input stub stopped 0.14 um short of the pfet's gate pad on the same net
+  (li.3). The stub now reaches the pad.
+- The dividers' rows: ``signoff run`` refuses ``div2_ratio`` and ``div4_ratio`` at the three
+  corners, because the dividers have no VDDC and their locked rows carry no reason for a deck
+  that never uses ``{vdd}`` (the crossing configuration met the same check and gives its own
+  divider rows a reason). The rows stand in ``signoff/pending`` with a ``tool:`` reason, and
+  ``make rows-div2`` and ``make rows-div4`` run them one corner at a time, where the check does
+  not arise. The divide-by-2's planted fault is judged by the same command.
