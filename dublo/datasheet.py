@@ -271,7 +271,7 @@ def status_word(text, name):
     raise DatasheetError(f"row {name}: cannot read the status {text!r}")
 
 
-NETLISTS = {"layout": "six extracted blocks", "extracted": "six extracted blocks", "schematic": "schematic"}
+NETLISTS = {"configured": "six extracted blocks", "layout": "six extracted blocks", "schematic": "schematic"}
 
 
 def netlist_words(config, bench, netlist):
