@@ -47,3 +47,15 @@ proc lbl {name layer x y} {
     box [g [expr {$x - 0.1}]]um [g [expr {$y - 0.1}]]um [g [expr {$x + 0.1}]]um [g [expr {$y + 0.1}]]um
     label $name c $layer
 }
+
+# Bounding box of some layers of a generated cell, in the cell's own coordinates
+proc measure {def layers} {
+    set here [cellname list self]
+    load $def
+    select top cell
+    select clear
+    select area $layers
+    set b [select bbox]
+    load $here
+    return $b
+}

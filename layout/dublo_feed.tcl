@@ -15,16 +15,6 @@ file mkdir $OUT
 source layout/draw.tcl
 cellname rename (UNNAMED) dublo_feed
 
-# Bounding box of one layer of a generated cell, in the cell's own coordinates
-proc measure {def layers} {
-    load $def
-    select top cell
-    select clear
-    select area $layers
-    set b [select bbox]
-    load dublo_feed
-    return $b
-}
 # Vias of a stack on a square grid inside a rectangle, with each layer's metal over all of it.
 # The grid starts on the 5 nm grid, or a cut can snap 5 nm short and go missing from the GDS.
 proc via_field {stack x1 y1 x2 y2} {

@@ -28,16 +28,6 @@ file mkdir $OUT
 source layout/draw.tcl
 cellname rename (UNNAMED) dublo_trim
 
-# Bounding box of one layer of a generated cell, in the cell's own coordinates
-proc measure {def layers} {
-    load $def
-    select top cell
-    select clear
-    select area $layers
-    set b [select bbox]
-    load dublo_trim
-    return $b
-}
 # A generated transistor with its pins: the right contact strip's centre (the left one mirrors
 # it), the diffusion's bottom and top, and the gate pad's centre. Gate pads have no metal, so
 # the strips' metal 1 can pass over them.
