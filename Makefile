@@ -65,7 +65,7 @@ PYTHON_EXE ?= python3
 picture: layout
 	$(PYTHON_EXE) doc/layout_picture.py $(BLOCKS)
 
-# Every drawn block's own sign-off run, then every bench of the macro on the six extracted blocks.
+# Every bench of the macro on the six extracted blocks, and every drawn block's own sign-off run.
 # The macro's run is by far the longest, so the block runs and the dividers' rows go beside it on two
 # cores. Every run goes through, so one failure does not hide another.
 BLOCK_CONFIGS := core buffer div2 div4 feed trim

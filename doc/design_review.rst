@@ -170,7 +170,7 @@ drawn. Where a run is named, it is a bench of a configuration in ``signoff/``, a
        once at 27 C leaves the 0.5% band near 70 C. The kit's MIM has no temperature
        coefficient, so the drift is the pair's and the switches' capacitance.
      - serious for the product
-     - None in this package. ``make drift`` trims a part at tt and 27 C and reads its code at 0
+     - None yet. ``make drift`` trims a part at tt and 27 C and reads its code at 0
        and 70 C in one run, on the six extracted blocks, and the datasheet gives df/dT and the
        error at each end. Reducing the drift is a candidate mode for the next package.
      - ``make drift`` (Recorded runs, Temperature drift), outside CI.

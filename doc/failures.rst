@@ -300,7 +300,8 @@ alike, as a sizing slip would, so LVS does not flag it.
 
 With all six blocks drawn the model agrees better at ff_hot (0.61% against 0.78%), and the same
 fault reached only 0.96% there, under the 1% it must pass (``signoff run signoff/dublo.toml`` in
-``make check`` on the working tree, before the model's drive step went from 1 to 2 ps). It stays
+``make check`` on the working tree, before the model's drive step went from 1 to 2 ps), and 0.95%
+in the CI run of 8c62383. It stays
 in ``signoff/dublo.toml`` as a listed miss in ``signoff/pending``. Two narrower copies of the slip
 were run through the model bench with its 2 ps drive step, on patched copies of the tree, at tt
 and ff_hot (``signoff sim signoff/dublo.toml model --corner tt,ff_hot``):

@@ -61,7 +61,7 @@ corner. The fit's own code is ``dublo/fit.py`` with its tests in ``tests/test_fi
 Agreement
 ---------
 
-The CI run of commit 4c4c979 (``.ci/run`` on a clean clone) gave, on the extracted core:
+The CI run of commit 8c62383 (``.ci/run`` on a clean clone) gave, on the six extracted blocks:
 
 .. list-table::
    :header-rows: 1
@@ -75,33 +75,36 @@ The CI run of commit 4c4c979 (``.ci/run`` on a clean clone) gave, on the extract
      - Model against transistors at codes 0, 16, 31
      - error_pct
    * - tt
-     - 5.25 mA
-     - 640 mV
+     - 5.09 mA
+     - 627 mV
      - 1.32 V
-     - -6.6 fF
-     - 419.3, 469.1, 510.2 fF
-     - +0.47%, +0.30%, +0.30%
-     - 0.47
+     - -6.0 fF
+     - 426.0, 475.8, 516.9 fF
+     - +0.42%, +0.24%, +0.24%
+     - 0.42
    * - ss_cold
-     - 4.87 mA
-     - 767 mV
+     - 4.69 mA
+     - 752 mV
      - 1.05 V
-     - +6.3 fF
-     - 424.7, 487.3, 539.7 fF
-     - -0.05%, +0.10%, +0.22%
-     - 0.22
+     - +6.1 fF
+     - 430.5, 493.1, 545.5 fF
+     - -0.03%, +0.11%, +0.23%
+     - 0.23
    * - ff_hot
-     - 6.23 mA
-     - 503 mV
-     - 1.80 V
-     - -18.3 fF
-     - 410.5, 449.7, 481.6 fF
-     - +0.78%, +0.34%, +0.13%
-     - 0.78
+     - 6.10 mA
+     - 493 mV
+     - 1.81 V
+     - -16.4 fF
+     - 418.6, 457.9, 489.7 fF
+     - +0.60%, +0.16%, -0.05%
+     - 0.60
 
-The row's limit is 1%. The model bench takes about 5.5 min a corner in CI, most of it in the drive
-deck. The model sweep over all 32 codes and the trim yield on 1000 model parts a corner are in the
-Recorded runs note.
+The row's limit is 1%. On the core alone drawn (CI run of 4c4c979) the same row gave 0.47%, 0.22%
+and 0.78%. The model bench takes about 5 min a corner in CI, half of it in the drive deck, whose
+step went from 1 to 2 ps once the other blocks were drawn. That moved the row from 0.417% and
+0.607% at tt and ff_hot (a ``make check`` run) to 0.416% and 0.603% (the model bench alone on a
+copy of the same tree). The model sweep over all 32 codes and the
+trim yield on 1000 model parts a corner are in the Recorded runs note.
 
 Limits of the model
 -------------------
@@ -110,14 +113,15 @@ Limits of the model
   swing into triode, so the fit misses the drive's currents by up to about 10% rms. The check in
   ``dublo/fit.py`` stops only a garbled run (20% rms).
 - The large-signal term is taken at code 16 and applied to every code. The bank's own large-signal
-  change with code is not in the model, which is what the planted fault
-  ``msb_switch_quarter_width`` relies on.
-- The row is met on the extracted core only. On the schematic core
+  change with code is not in the model, which is what the planted faults
+  ``msb_switch_lsb_size`` and ``msb_switch_quarter_width`` rely on (the second no longer passes 1%
+  on the six extracted blocks, Design failures).
+- The row is met on the extracted blocks only. On the schematic core
   (``signoff sim signoff/dublo.toml model --schematic``, run at tt and ff_hot on a tree whose
   circuits, benches and model are those of 4c4c979; not run at ss_cold) the model misses by
   0.97% at tt and 2.12% at ff_hot (+2.1%, +1.33% and +0.86% at codes 0, 16 and 31). The schematic core has none of the drawn wiring capacitance, so
   its tank is smaller and the pair's share of it, which the single large-signal term carries, is
-  larger; we did not trace the miss further. The row judges the extracted core, as the
+  larger; we did not trace the miss further. The row judges the extracted blocks, as the
   specification asks.
 - The model has no common mode, no supply and no start-up transient worth reading. It is for
   frequency against code and for the trim.

@@ -2,9 +2,11 @@ Recorded runs
 =============
 
 These runs are too long for CI or are made once. Each figure names the make target that made it.
-All of them run on the drawn core's extracted netlist (capacitance only) with the other blocks as
-schematics, unless a figure says otherwise. Runs named as scratch runs were made outside the
-project on copies of its netlists and are not repeatable from a make target.
+The sections from Start margin to Trim yield on the model were run before the other five blocks
+were drawn, on the drawn core's extracted netlist (capacitance only) with the other blocks as
+schematics, unless a figure says otherwise. The sections from Baseline before drawing on say what
+they ran. Runs named as scratch runs were made outside the project on copies of its netlists and
+are not repeatable from a make target.
 
 Start margin
 ------------
@@ -133,6 +135,14 @@ Every row held at every crossing:
 - Buffer phase margin at least 67.3 deg and bias settling at most 1.8 ns.
 - dublo_div2 divides by 2 at 2.44 and 3 GHz, and dublo_div4 by 4, at every crossing.
 
+With all six blocks drawn, ``make crossings`` ran again on the circuit of commit 8c62383 (every bench on
+the six extracted blocks, 3.2 min) and every row held:
+
+- Core start at 0.6 V, code 31: 13.6 to 23.8 ns (worst at ss_cold_high).
+- Code 0 at least 2.496 GHz (ff_passives_high) and code 31 at most 2.378 GHz (ss_passives_low).
+- Buffer phase margin at least 61.5 deg (ss_passives_low) and bias settling at most 2.4 ns.
+- dublo_div2 divides by 2 at 2.44 and 3 GHz, and dublo_div4 by 4, at every crossing.
+
 Sweep start
 -----------
 
@@ -168,8 +178,8 @@ Model sweep
 ``make model-sweep`` runs the model at all 32 codes with each corner's fit from the last sign-off
 run, beside that run's transistor sweep (``python3 -m dublo.records sweep``, written to
 ``doc/records/model_sweep.csv`` and ``model_sweep_summary.csv``). The figures below are from the CI
-run of commit 4c4c979, whose model bench made the fits. CI makes this record again before it
-builds the datasheet.
+run of commit 8c62383 on the six extracted blocks, whose model bench made the fits. CI makes this
+record again before it builds the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -183,53 +193,53 @@ builds the datasheet.
      - Crossing code
    * - tt
      - transistors
-     - 2.5461 GHz
-     - 2.3134 GHz
-     - 0.418%
-     - 0.218%
-     - 12.11
+     - 2.5278 GHz
+     - 2.3000 GHz
+     - 0.412%
+     - 0.215%
+     - 9.87
    * - tt
      - model
-     - 2.5579 GHz
-     - 2.3204 GHz
-     - 0.430%
-     - 0.210%
-     - 13.05
+     - 2.5383 GHz
+     - 2.3054 GHz
+     - 0.424%
+     - 0.208%
+     - 10.71
    * - ss_cold
      - transistors
-     - 2.5548 GHz
-     - 2.2600 GHz
-     - 0.536%
-     - 0.271%
-     - 9.67
-   * - ss_cold
-     - model
-     - 2.5537 GHz
-     - 2.2650 GHz
+     - 2.5374 GHz
+     - 2.2478 GHz
      - 0.529%
-     - 0.263%
-     - 9.76
+     - 0.268%
+     - 8.25
+   * - ss_cold
+     - model
+     - 2.5368 GHz
+     - 2.2529 GHz
+     - 0.522%
+     - 0.261%
+     - 8.33
    * - ff_hot
      - transistors
-     - 2.5412 GHz
-     - 2.3650 GHz
-     - 0.320%
-     - 0.164%
-     - 16.12
+     - 2.5224 GHz
+     - 2.3505 GHz
+     - 0.315%
+     - 0.162%
+     - 12.95
    * - ff_hot
      - model
-     - 2.5611 GHz
-     - 2.3683 GHz
-     - 0.352%
-     - 0.166%
-     - 17.34
+     - 2.5377 GHz
+     - 2.3494 GHz
+     - 0.346%
+     - 0.163%
+     - 14.03
 
-Over all 32 codes the model's largest difference from the transistors is 0.47% at tt, 0.22% at
-ss_cold and 0.785% at ff_hot, each at an end of the range (code 0 at tt and ff_hot, code 31 at
-ss_cold). At ff_hot the model runs high by 0.785% at code 0 and 0.14% at code 31. The pair's
+Over all 32 codes the model's largest difference from the transistors is 0.42% at tt, 0.23% at
+ss_cold and 0.61% at ff_hot, each at an end of the range (code 0 at tt and ff_hot, code 31 at
+ss_cold). On the core alone drawn (CI run of 4c4c979) it was 0.47%, 0.22% and 0.785%. The pair's
 large-signal capacitance is taken at code 16 for every code, and the swing and the off switches'
 junctions change with the code, so the error slopes across the range. The model's crossing code
-lies 0.1 to 1.2 codes above the transistors' and its steps within 0.03% of theirs, so it serves for
+lies 0.1 to 1.1 codes above the transistors' and its steps within 0.03% of theirs, so it serves for
 the trim but not for a code table.
 
 Trim yield on the model
@@ -239,9 +249,11 @@ Trim yield on the model
 drive decks of the model bench) at each corner, nominal and with 8 fixed-seed mismatch samples, from
 ``tb/records.toml``. ``make trim-yield`` then builds 1000 model parts a corner and runs the
 production trim (``dublo/trim.py``) on each, every measurement a model run
-(``python3 -m dublo.records yield --parts 1000 --seed 1``). The figures below were made on
-2026-12-25 with the model, fit and trim code of commit 4c4c979. The 27 fits took about 30 min on
-5 cores and the trim about 4 min on one.
+(``python3 -m dublo.records yield --parts 1000 --seed 1``). The figures below were made again on
+2026-12-25 on the six extracted blocks, with the circuit, model and trim code of commit 8c62383 and
+the model's 2 ps drive step. The 27 fits took 20 min on 6 cores and the trim about 5 min on one.
+The first record, on the core alone drawn (commit 4c4c979), chose codes 13, 10 and 17 with worst
+errors of +0.029%, -0.113% and +0.111%.
 
 Each part draws C(0), the five bit capacitances (C(2^b) - C(0)), I and vn from independent normal
 distributions about the nominal fit, with the standard deviation of each over the 8 samples
@@ -260,21 +272,21 @@ C(0) and of the bits that k sets, so the nominal's own departure from a sum of b
    * - tt
      - 1000
      - 1000
-     - +0.029%
-     - 13 (every part)
+     - -0.107%
+     - 11 (every part)
      - 0.021 fF of 49.8 fF
    * - ss_cold
      - 1000
      - 1000
-     - -0.113%
-     - 10 (every part)
+     - +0.174%
+     - 8 (every part)
      - 0.025 fF of 62.6 fF
    * - ff_hot
      - 1000
      - 1000
-     - +0.111%
-     - 17 (every part)
-     - 0.017 fF of 39.2 fF
+     - +0.019%
+     - 14 (every part)
+     - 0.017 fF of 39.3 fF
 
 No part missed, so ``doc/records/trim_yield_failures.csv`` holds no row. The kit's mismatch moves
 each bit by well under 0.1% and C(0) by under 0.01%, against steps of 0.16% to 0.54%, so every
@@ -286,5 +298,260 @@ area term, the pair, the switches, the drivers, the buffers and the dividers), t
 C(0), bit capacitances, I and vn. What was not: process and temperature between the corners, the
 MIM's width offset (the kit moves it only between corners), the coil's tolerance, the loss g (held at each
 code's nominal), correlations between the parameters (8 samples cannot give them), the model's
-own error against the transistors (up to 0.8% at ff_hot, see Model sweep) and the tester's error in
-measuring F8.
+own error against the transistors (up to 0.6% at ff_hot in the CI run of 8c62383, see Model sweep)
+and the tester's error in measuring F8.
+
+Baseline before drawing
+-----------------------
+
+Before the other five blocks were drawn, their resistors took the names that the generator draws
+(res_high_po_0p35, _0p69 and _5p73) and ``src/dublo.spice`` gained the 8 fF route estimates on TP,
+TN and CT. ``signoff run signoff/dublo.toml`` then ran on a clean clone of that tree (commit
+06d7fae, the core extracted and the other blocks schematic). Its model bench failed there for want
+of scipy on the path and was run again alone (``signoff sim signoff/dublo.toml model``). The table
+sets it beside the CI run of 05825f8, before the change, and the CI run of commit 8c62383, with all
+six blocks drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - CI of 05825f8
+     - Baseline, 06d7fae
+     - Six extracted blocks
+   * - ``startup`` (ns)
+     - 13.56 to 24.57
+     - 13.58 to 24.63
+     - 13.59 to 25.09
+   * - ``amplitude`` (V)
+     - 0.9808 to 1.079
+     - 0.9787 to 1.077
+     - 0.9748 to 1.076
+   * - ``sustain_0v5`` (V)
+     - 0.8259
+     - 0.8239
+     - 0.8212
+   * - ``typical`` (GHz)
+     - 2.412
+     - 2.402
+     - 2.397
+   * - ``trimmed`` (%)
+     - -0.1863 to 0.0433
+     - -0.1899 to 0.1485
+     - -0.0749 to 0.0679
+   * - ``untrimmed`` (%)
+     - -2.396 to 0.0433
+     - -2.79 to -0.3998
+     - -2.976 to -0.6253
+   * - ``step`` (%)
+     - 0.32 to 0.5357
+     - 0.3169 to 0.5311
+     - 0.3151 to 0.5287
+   * - ``monotonic`` (%)
+     - 0.1643 to 0.2709
+     - 0.1631 to 0.2688
+     - 0.1622 to 0.2678
+   * - ``range`` (code)
+     - 9.667 to 16.12
+     - 8.687 to 14.2
+     - 8.247 to 12.95
+   * - ``pushing`` (MHz/V)
+     - 23.83
+     - 22.59
+     - 20.19
+   * - ``divider`` (ratio)
+     - 8 to 8
+     - 8 to 8
+     - 8 to 8
+   * - ``core_power`` (mW)
+     - 1.299
+     - 1.303
+     - 1.306
+   * - ``total_power`` (mW)
+     - 3.861
+     - 3.859
+     - 4.164
+   * - ``buffer_phase_margin`` (deg)
+     - 69.82 to 89.9
+     - 69.82 to 89.9
+     - 63.85 to 87.28
+   * - ``buffer_bias_start`` (ns)
+     - 0 to 1.794
+     - 0 to 1.794
+     - 0 to 2.366
+   * - ``phase_noise`` (dBc/Hz)
+     - -128.4 to -124.6
+     - -128.4 to -124.6
+     - -128.4 to -124.6
+   * - ``model`` (%)
+     - 0.2199 to 0.7823
+     - 0.226 to 0.6817
+     - 0.2251 to 0.6026
+   * - ``start_margin`` (ns)
+     - 67.19
+     - 69.59
+     - 73.65
+   * - ``start_vddb_absent`` (ns)
+     - 12.93 to 18.7
+     - 12.95 to 18.74
+     - 12.95 to 18.76
+   * - ``sequence_amplitude`` (V)
+     - 0.8804 to 1.065
+     - 0.8894 to 1.056
+     - 0.8829 to 1.058
+   * - ``sequence_divider`` (ratio)
+     - 7.999 to 8
+     - 7.999 to 8
+     - 7.997 to 8
+   * - ``restart`` (ns)
+     - 12.93 to 18.71
+     - 12.95 to 18.75
+     - 12.95 to 18.77
+   * - ``restart_gate`` (V)
+     - 0.05582 to 0.1679
+     - 0.05583 to 0.1681
+     - 0.05661 to 0.1664
+   * - ``stress`` (V)
+     - 1.067 to 1.837
+     - 1.065 to 1.834
+     - 1.062 to 1.834
+   * - ``switch_drive`` (V)
+     - 1.498 to 1.732
+     - 1.497 to 1.731
+     - 1.502 to 1.738
+   * - ``divider_mismatch`` (ratio)
+     - 8 to 8
+     - 8 to 8
+     - 8 to 8
+
+The route estimates lowered every frequency by about 0.4% and moved the crossing code down by one
+to two codes at every corner. The renaming moved nothing (Design review, V5).
+
+Temperature drift
+-----------------
+
+``make drift`` trims one part at tt and 27 C with the production trim, then runs the chosen code at
+0 and 70 C in the same run (each deck sets its own temperature after the corner's header), on the
+six extracted blocks. It was run once, on the circuit of commit 8c62383, and is recorded in
+``doc/records/drift.csv``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Frequency at code 10
+     - Error from 2.44 GHz
+   * - 0 C
+     - 2.4473 GHz
+     - +0.30%
+   * - 27 C
+     - 2.4382 GHz
+     - -0.07%
+   * - 70 C
+     - 2.4241 GHz
+     - -0.65%
+
+The drift is -135.8 ppm/C over 0 to 70 C, as the review found on the landed tree (-137 ppm/C at
+code 13). A part trimmed once at 27 C leaves the specification's 0.5% near 58 C. The kit gives the
+MIM no temperature coefficient, so the drift is the pair's and the switches' capacitance.
+
+Planted faults on six extracted blocks
+--------------------------------------
+
+Each fault was planted by its configuration's run in the CI run of commit 8c62383, where every
+whole-circuit bench simulates the six extracted blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Configuration, row
+     - Result at tt, ss_cold and ff_hot
+     - Against the limit
+   * - ``own_drain_coupling``
+     - ``dublo.toml``, ``typical``
+     - the core does not oscillate, so no frequency is printed (tt only)
+     - caught
+   * - ``off_bias_on_vddb``
+     - ``dublo.toml``, ``stress``
+     - 2.286, 1.998 and 2.669 V
+     - caught, up to 0.72 V past 1.95 V
+   * - ``msb_switch_lsb_size``
+     - ``dublo.toml``, ``model``
+     - 0.19, 0.47 and 1.36%
+     - caught, 0.36% past 1% at ff_hot
+   * - ``msb_switch_quarter_width``
+     - ``dublo.toml``, ``model``
+     - 0.49, 0.17 and 0.95%
+     - missed, 0.05% short of 1% at ff_hot (listed in ``signoff/pending``)
+   * - ``msb_plate``
+     - ``core.toml``, LVS
+     - one MIM unit's top plate on TN in the layout
+     - caught
+   * - ``div2_slave_same_phase``
+     - ``div2.toml``, ``div2_ratio`` through ``make rows-div2``
+     - 0.990 at tt, where the stand-in stops (1.003 and 0.999 at ss_cold and ff_hot in a run of
+       the patched copy while drawing)
+     - caught, 1.0 below 1.99
+
+With both latches on one phase the divide-by-2 stops dividing: the output follows the clock at
+about its own rate with 0.10 to 0.15 V of swing, so the ratio falls to about 1 at every corner.
+The model's figure of the design as built was 0.42, 0.23 and 0.60% in the same run.
+
+CI time
+-------
+
+The CI run of 8c62383 took 34.7 min on 8 cores. ``make pex`` starts ``signoff run
+signoff/dublo.toml`` on 8 cores and runs the six block configurations and the dividers' rows beside
+it on 2, which were done after about 11 minutes. The macro's run spent 1472 s on its rows and 581 s
+on its four planted faults, which run side by side. Its runs, from the run folders' times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU time
+     - Longest run
+   * - startup (startup, amplitude, start_margin)
+     - 28
+     - 58.9 min
+     - 2.9 min
+   * - sweep
+     - 3
+     - 39.1 min
+     - 13.3 min
+   * - trim
+     - 3
+     - 22.9 min
+     - 9.0 min
+   * - chain (divider, divider_mismatch)
+     - 27
+     - 17.6 min
+     - 0.7 min
+   * - model
+     - 3
+     - 14.6 min
+     - 5.1 min
+   * - stress
+     - 3
+     - 8.9 min
+     - 3.0 min
+   * - restart
+     - 3
+     - 8.2 min
+     - 2.8 min
+   * - the other seven benches
+     - 15
+     - 23.3 min
+     - 3.3 min
+
+The working run before the last changes took 52 min (``make check`` in the working tree, with other
+runs sharing the machine, start-up runs of 120 ns,
+the chain from the ramp in its first form, and the model's drive at 1 ps). Three changes brought
+it down. The start-up bench runs 80 ns, where the worst start of 25 ns has long settled (t90 and
+amplitude at ss_cold, 0.6 V moved by 0 and 0.14% against 120 ns), and the start-margin row asks for
+160 ns. The chain bench starts from the operating point with the short kick, as the sweep does. The
+model's drive runs at a 2 ps step, which moved the model row by under 0.01% at tt and ff_hot. The
+longest single runs are the sweep of one corner (13.3 min) and the trim at ff_hot (9.0 min).
+
