@@ -250,7 +250,7 @@ def read_specs(config):
 
 
 def read_report(path):
-    """Verdict, figures and fault items of a sign-off report.json."""
+    """Verdict and figures of a sign-off report.json."""
     try:
         report = json.loads(need_file(path, "sign-off report").read_text())
         verdict, figures = report["verdict"], report["figures"]
@@ -258,8 +258,7 @@ def read_report(path):
         raise DatasheetError(f"{path}: no verdict or figures") from None
     if verdict not in ("PASS", "OPEN", "FAIL"):
         raise DatasheetError(f"{path}: verdict {verdict!r} is not PASS, OPEN or FAIL")
-    faults = report.get("checks", {}).get("faults", {}).get("items", [])
-    return verdict, figures, faults
+    return verdict, figures
 
 
 def status_word(text, name):
@@ -435,7 +434,7 @@ def drawn_blocks(reports, pictures, run):
     for config, block in CONFIGS.items():
         if block is None:
             continue
-        verdict, figures, _ = reports[config]
+        verdict, figures = reports[config]
         try:
             area, wiring = figures[f"{block}.area_um2"], figures[f"{block}.wiring_fF"]
         except KeyError as missing:

@@ -30,9 +30,8 @@ def main():
     # THE SAME CODE ACROSS THE RANGE
     cold, hot = ENDS_C
     for temp in (cold, trimmed_at, hot):
-        label = f"{temp:g}".replace("-", "m")
-        print(f"freq_{label}c_ghz = {frequency[temp] / 1e9:.5f}")
-        print(f"error_{label}c_pct = {trim.error_pct(frequency[temp]):.4f}")
+        print(f"freq_{temp:g}c_ghz = {frequency[temp] / 1e9:.5f}")
+        print(f"error_{temp:g}c_pct = {trim.error_pct(frequency[temp]):.4f}")
     slope = (frequency[hot] - frequency[cold]) / (hot - cold) / frequency[trimmed_at]
     print(f"ppm_per_c = {slope * 1e6:.1f}")
 
