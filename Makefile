@@ -13,7 +13,7 @@ corner = $(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_hot,
 temp = $(if $(TEMP),--at temp=$(TEMP))
 vddc = $(if $(VDDC),--at vdd=$(VDDC))
 
-.PHONY: typ start trim sweep cases test check osdi layout picture pex margin early-kick settle crossings gate-res model model-fits model-sweep trim-yield drift datasheet
+.PHONY: typ start trim sweep cases test check osdi layout lef picture pex margin early-kick settle crossings gate-res routes model model-fits model-sweep trim-yield drift datasheet
 
 typ: layout
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt
@@ -48,10 +48,12 @@ build/model/dublo.osdi: model/dublo.va
 	mkdir -p build/model
 	$(OPENVAF) model/dublo.va -o $@
 
-# The drawn blocks, each redrawn only when its script changes, so that targets run side by side
-# never read a GDS that another is rewriting
+# The drawn blocks and the macro that assembles them, each redrawn only when its script changes,
+# so that targets run side by side never read a GDS that another is rewriting. Magic writes the
+# macro's LEF with its GDS.
 BLOCKS := dublo_core dublo_buffer dublo_div2 dublo_div4 dublo_feed dublo_trim
-layout: $(BLOCKS:%=build/layout/%.gds)
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/dublo.gds
+build/layout/dublo.gds: $(BLOCKS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	mkdir -p build/layout
 	rm -f $@
@@ -60,30 +62,25 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@grep '^DUBLO' build/layout/$*.log
 	@test -s $@ || { tail -20 build/layout/$*.log >&2; exit 1; }
 
-# doc/<block>_layout.png for every block, drawn from its GDS by doc/layout_picture.py
+# The macro's LEF, as Magic wrote it with the GDS
+lef: build/layout/dublo.gds
+	mkdir -p lef
+	cp build/layout/dublo.lef lef/dublo.lef
+
+# doc/<cell>_layout.png for every block and the macro, drawn from its GDS by doc/layout_picture.py
 PYTHON_EXE ?= python3
 picture: layout
-	$(PYTHON_EXE) doc/layout_picture.py $(BLOCKS)
+	$(PYTHON_EXE) doc/layout_picture.py $(BLOCKS) dublo
 
-# Every bench of the macro on the six extracted blocks, and every drawn block's own sign-off run.
-# The macro's run is by far the longest, so the block runs and the dividers' rows go beside it on two
-# cores. Every run goes through, so one failure does not hide another.
-BLOCK_CONFIGS := core buffer div2 div4 feed trim
+# Every bench of the macro on its whole extraction, the macro's own sign-off run, and every drawn
+# block's. The benches of signoff/dublo.toml are by far the longest, so the other runs go beside
+# them on two cores. Every run goes through, so one failure does not hide another.
+BLOCK_CONFIGS := macro core buffer div2 div4 feed trim
 pex: layout osdi $(VENV)/bin/python
 	mkdir -p build/signoff
-	$(SIGNOFF) run $(CONFIG) -j 8 >build/signoff/macro.log 2>&1 & macro=$$!; status=0; \
+	$(SIGNOFF) run $(CONFIG) -j 8 >build/signoff/dublo.log 2>&1 & whole=$$!; status=0; \
 	for config in $(BLOCK_CONFIGS); do $(SIGNOFF) run signoff/$$config.toml -j 2 || status=1; done; \
-	$(MAKE) --no-print-directory rows-div2 rows-div4 || status=1; \
-	wait $$macro || status=1; cat build/signoff/macro.log; exit $$status
-
-# The dividers' rows, one corner a run on the extracted block. signoff refuses them in a run of the
-# three corners, whose VDDC the dividers do not have (signoff/pending), and a sim of one corner stops
-# with an error on a missed row.
-ROW_CORNERS := tt ss_cold ff_hot
-rows-%: layout
-	for corner in $(ROW_CORNERS); do \
-		$(SIGNOFF) sim signoff/$*.toml $* --corner $$corner --out build/signoff/$*_rows_$$corner || exit 1; \
-	done
+	wait $$whole || status=1; cat build/signoff/dublo.log; exit $$status
 
 # Start-up against VDDC at every corner, for the critical supply and the lowest supply that
 # meets 50 ns
@@ -104,16 +101,22 @@ settle: layout
 crossings: layout
 	$(SIGNOFF) run tb/crossings.toml
 
-# The extracted core with the drawn gate resistance of each pair device in series with its gates
+# The extracted macro with the drawn gate resistance of each pair device in series with its gates
 gate-res: layout
-	$(SIGNOFF) extract signoff/core.toml dublo_core
+	$(SIGNOFF) extract signoff/macro.toml dublo
 	mkdir -p build/gate_res
 	ohm=$$(sed -n 's/.*gate resistance \([0-9.]*\) ohm.*/\1/p' build/layout/dublo_core.log); \
 	test -n "$$ohm" || { echo "no gate resistance in build/layout/dublo_core.log" >&2; exit 1; }; \
 	awk -v r=$$ohm '$$1 ~ /^X/ && /nfet_01v8_lvt/ && ($$3 == "TP" || $$3 == "TN") && $$2 != $$3 {$$3 = $$3 "_gate"} \
 		/^\.ends/ {print "RGP TP TP_gate " r; print "RGN TN TN_gate " r} {print}' \
-		build/extracted/dublo_core.spice > build/gate_res/dublo_core.spice
+		build/extracted/dublo.spice > build/gate_res/dublo.spice
 	$(SIGNOFF) run tb/gate_res.toml
+
+# The routes' capacitance: the whole macro and each block alone, extracted, into doc/records/routes.csv
+routes: layout $(VENV)/bin/python
+	$(SIGNOFF) extract signoff/macro.toml dublo
+	for config in core buffer feed div2 div4 trim; do $(SIGNOFF) extract signoff/$$config.toml dublo_$$config || exit 1; done
+	$(VENV)/bin/python -m dublo.records routes
 
 # MODEL
 # Fit and agreement at one corner

@@ -28,13 +28,13 @@ XN2 amp mid VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=
 XP2 amp mid VDDB VDDB sky130_fd_pr__pfet_01v8_lvt w=2.52 l=0.35 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; 3:1
 
 * PREDRIVER
-XN3 pre amp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; fanout of 3
-XP3 pre amp VDDB VDDB sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; near rail-to-rail input from here on, so the faster standard pfet
+XN3 pre amp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; fanout of 3, one finger, so its source vias clear the drain line
+XP3 pre amp VDDB VDDB sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=2 ad=1.4616 as=1.4616 pd=11.24 ps=11.24 ; near rail-to-rail input from here on, so the faster standard pfet
 
 * OUTPUT DRIVER
 * Check the drive before changing nf. The kit picks its model bin from the total width, and some
 * nf values lose most of the current (pfet_01v8 w=5.04 nf=3 gives about 15% of nf=1).
-XN4 OUT pre VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.52 l=0.15 nf=2 ad=0.7308 as=0.7308 pd=6.2 ps=6.2 ; 30 fF with 20-80% edges near 50 ps at ss
-XP4 OUT pre VDDB VDDB sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 nf=4 ad=2.192 as=2.192 pd=17.44 ps=17.44 ; 3:1 for equal edges
+XN4 OUT pre VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.04 l=0.15 nf=4 ad=1.4616 as=1.4616 pd=12.4 ps=12.4 ; the 65 fF of the assembled macro's carrier rail to rail at ss_cold
+XP4 OUT pre VDDB VDDB sky130_fd_pr__pfet_01v8 w=15.12 l=0.15 nf=8 ad=4.3848 as=4.3848 pd=34.88 ps=34.88 ; 3:1 for equal edges
 
 .ends

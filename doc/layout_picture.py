@@ -16,8 +16,9 @@ LAYERS = [
     (70, 20, 0x00ACC1, "met3"),
     (89, 44, 0xFDD835, "capm"),
     (71, 20, 0x6D4C41, "met4"),
+    (72, 20, 0x9E9E9E, "met5"),
 ]
-HATCHED = (64, 71, 89)
+HATCHED = (64, 71, 72, 89)
 WIDTH = 700  # pixels; the height follows the block's aspect
 
 

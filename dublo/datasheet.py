@@ -27,7 +27,7 @@ COLOURS = {"tt": "#228833", "ss_cold": "#4477aa", "ff_hot": "#cc3311"}
 
 # THE CONFIGURATIONS AND THEIR DRAWN BLOCKS
 CONFIGS = {"dublo": None, "core": "dublo_core", "buffer": "dublo_buffer", "div2": "dublo_div2",
-           "div4": "dublo_div4", "feed": "dublo_feed", "trim": "dublo_trim"}
+           "div4": "dublo_div4", "feed": "dublo_feed", "trim": "dublo_trim", "macro": "dublo"}
 BLOCKS = {
     "dublo_core": "cross-coupled pair and 5-bit MIM bank with its switches and bias resistors",
     "dublo_buffer": "AC-coupled self-biased inverter buffer, three instances",
@@ -35,11 +35,8 @@ BLOCKS = {
     "dublo_div4": "two TSPC divide-by-2 flops and the F8 driver",
     "dublo_feed": "feed resistor and centre-tap decoupling",
     "dublo_trim": "five bit drivers with gate keepers and off-state bias, and the channel divider",
+    "dublo": "the six blocks assembled, with their routes, straps and pins",
 }
-
-# The dividers' rows stand in signoff/pending, and make rows-div2 and rows-div4 run them one corner
-# a run, each in a folder of its own.
-STAND_INS = {config: [f"{config}_rows_{corner}" for corner in CORNERS] for config in ("div2", "div4")}
 
 # THE ROWS, IN THE ORDER OF THE TABLE
 # (group, configuration, row, label). Every row of every values.csv must be here, so that a new
@@ -55,6 +52,7 @@ ROWS = [
     ("Frequency and trim", "dublo", "pushing", "Pushing, largest magnitude of df/dVDDC at code 16"),
     ("Start-up", "dublo", "startup", "Start-up t90, code 31, mismatch samples"),
     ("Start-up", "core", "core_startup", "Start-up t90 of the drawn core, code 31"),
+    ("Start-up", "macro", "macro_startup", "Start-up t90 of the assembled macro, code 31"),
     ("Start-up", "dublo", "start_vddb_absent", "Start-up t90 with VDDB absent (code 0)"),
     ("Start-up", "dublo", "restart", "Restart t90 after a burst ends and VDDC falls"),
     ("Start-up", "dublo", "restart_gate", "Highest switch gate from the restart on"),
@@ -224,23 +222,6 @@ def read_table(path):
     return table
 
 
-def merged_table(paths):
-    """One table from the one-corner tables of a row's stand-in runs: least, greatest and the first
-    status that is not met."""
-    merged = {}
-    for path in paths:
-        for about, row in read_table(path).items():
-            if about not in merged:
-                merged[about] = dict(row)
-                continue
-            kept = merged[about]
-            kept["Least"] = fmt(min(float(kept["Least"]), float(row["Least"])))
-            kept["Greatest"] = fmt(max(float(kept["Greatest"]), float(row["Greatest"])))
-            if kept["Status"].startswith("met") and not row["Status"].startswith("met"):
-                kept.update(Status=row["Status"], Worst=row["Worst"], Where=row["Where"])
-    return merged
-
-
 def read_specs(config):
     """Each [[spec]] of a configuration and of the file it includes, by name."""
     data = tomllib.loads(need_file(ROOT / config, "sign-off configuration").read_text())
@@ -270,17 +251,127 @@ def status_word(text, name):
     raise DatasheetError(f"row {name}: cannot read the status {text!r}")
 
 
-NETLISTS = {"configured": "six extracted blocks", "layout": "six extracted blocks", "schematic": "schematic"}
+NETLISTS = {"configured": "the extracted macro", "layout": "the extracted macro", "schematic": "schematic"}
 
 
 def netlist_words(config, bench, netlist):
     if bench == "model":
-        return "model against six extracted blocks"
-    if config != "dublo":
+        return "model against the extracted macro"
+    if config not in ("dublo", "macro"):
         return f"extracted {CONFIGS[config]}, other blocks schematic"
     if netlist not in NETLISTS:
         raise DatasheetError(f"cannot read the netlist {netlist!r} of bench {bench}")
     return NETLISTS[netlist]
+
+
+# THE MACRO'S LEF
+EDGE_TOLERANCE_UM = 0.0005
+
+
+@dataclass
+class Macro:
+    path: Path
+    name: str
+    width: float
+    height: float
+    pins: dict  # pin name: [(layer, (x1, y1, x2, y2)), ...], the rectangles of its ports
+
+
+def lef_numbers(words, where, line):
+    try:
+        return [float(word) for word in words]
+    except ValueError:
+        raise DatasheetError(f"{where}: cannot read {line.strip()!r}") from None
+
+
+def read_lef(path):
+    """The one MACRO of a LEF file, with its SIZE and the PORT rectangles of each PIN."""
+    path = need_file(path, "LEF")
+    name, size, pins, pin, layer, in_port = None, None, {}, None, None, False
+    for count, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.replace(";", " ; ").split()
+        if not words or words[0].startswith("#"):
+            continue
+        where = f"{path}:{count}"
+
+        # outside the pins
+        if pin is None:
+            if words[0] == "MACRO" and len(words) == 2:
+                if name is not None:
+                    raise DatasheetError(f"{where}: a second MACRO, {words[1]}")
+                name = words[1]
+            elif words[0] == "SIZE" and name is not None:
+                if len(words) != 5 or words[2] != "BY" or words[4] != ";":
+                    raise DatasheetError(f"{where}: cannot read {line.strip()!r} (SIZE width BY height ;)")
+                size = lef_numbers(words[1:4:2], where, line)
+            elif words[0] == "ORIGIN" and name is not None:
+                if len(words) != 4 or lef_numbers(words[1:3], where, line) != [0, 0]:
+                    raise DatasheetError(f"{where}: {line.strip()!r}, only ORIGIN 0 0 is read")
+            elif words[0] == "PIN" and len(words) == 2 and name is not None:
+                pin = words[1]
+                if pin in pins:
+                    raise DatasheetError(f"{where}: a second PIN {pin}")
+                pins[pin] = []
+            continue
+
+        # inside a port
+        if in_port:
+            if words[0] == "LAYER" and len(words) == 3 and words[2] == ";":
+                layer = words[1]
+            elif words[0] == "RECT" and len(words) == 6 and words[5] == ";" and layer is not None:
+                x1, y1, x2, y2 = lef_numbers(words[1:5], where, line)
+                pins[pin].append((layer, (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
+            elif words == ["END"]:
+                in_port, layer = False, None
+            else:
+                raise DatasheetError(f"{where}: cannot read {line.strip()!r} in a PORT of PIN {pin}")
+            continue
+
+        # inside a pin, outside its ports
+        if words == ["PORT"]:
+            in_port = True
+        elif words == ["END", pin]:
+            pin = None
+        elif not (words[0].isalpha() and words[-1] == ";"):
+            raise DatasheetError(f"{where}: cannot read {line.strip()!r} in PIN {pin}")
+
+    if pin is not None:
+        raise DatasheetError(f"{path}: the file ends inside PIN {pin}")
+    if name is None:
+        raise DatasheetError(f"{path}: no MACRO")
+    if size is None or min(size) <= 0:
+        raise DatasheetError(f"{path}: no SIZE of MACRO {name}")
+    return Macro(path, name, size[0], size[1], pins)
+
+
+def pin_edges(macro, name):
+    """Each edge of the outline that a pin's rectangles touch, as (edge, layers, centre along the edge)."""
+    if name not in macro.pins:
+        raise DatasheetError(f"{macro.path}: no PIN {name}")
+    if not macro.pins[name]:
+        raise DatasheetError(f"{macro.path}: PIN {name} has no RECT")
+    found = {}
+    for layer, (x1, y1, x2, y2) in macro.pins[name]:
+        inside = min(x1, y1) >= -EDGE_TOLERANCE_UM and x2 <= macro.width + EDGE_TOLERANCE_UM \
+            and y2 <= macro.height + EDGE_TOLERANCE_UM
+        if not inside:
+            raise DatasheetError(f"{macro.path}: a RECT of PIN {name} lies outside the "
+                                 f"{macro.width} by {macro.height} um outline")
+        touched = {"top": y2 >= macro.height - EDGE_TOLERANCE_UM, "bottom": y1 <= EDGE_TOLERANCE_UM,
+                   "left": x1 <= EDGE_TOLERANCE_UM, "right": x2 >= macro.width - EDGE_TOLERANCE_UM}
+        for edge, touches in touched.items():
+            if touches:
+                along = (y1, y2) if edge in ("left", "right") else (x1, x2)
+                found.setdefault(edge, []).append((layer, along))
+    if not found:
+        raise DatasheetError(f"{macro.path}: PIN {name} touches no edge of the outline")
+    edges = []
+    for edge in ("top", "bottom", "left", "right"):
+        if edge in found:
+            layers = " and ".join(sorted({layer for layer, _ in found[edge]}))
+            low, high = min(low for _, (low, _) in found[edge]), max(high for _, (_, high) in found[edge])
+            edges.append((edge, layers, (low + high) / 2))
+    return edges
 
 
 # SECTIONS
@@ -297,7 +388,8 @@ def introduction(corners):
         "on each side gives the carrier on CLKP and CLKN, and a CML divide-by-2 and a TSPC divide-by-4 give F8 = f/8 "
         f"for the tester. The core starts from a harvester rail, VDDC ({fmt(min(vddc))} to {fmt(max(vddc))} V). The "
         f"buffers and dividers use VDDB ({fmt(min(vddb))} to {fmt(max(vddb))} V), which a regulator brings up later. "
-        f"The temperature range is {fmt(min(temp))} to {fmt(max(temp))} C. All six blocks are drawn.",
+        f"The temperature range is {fmt(min(temp))} to {fmt(max(temp))} C. The six blocks are drawn and assembled into "
+        "one macro, `dublo`.",
         "",
     ]
 
@@ -352,6 +444,37 @@ def pins(netlist, fixture):
             *("| " + " | ".join(row) + " |" for row in rows), ""]
 
 
+def outline(lef):
+    lef = Path(lef)
+    macro = read_lef(lef)
+    if macro.name != "dublo":
+        raise DatasheetError(f"{lef}: the MACRO is {macro.name}, not dublo")
+    extra = sorted(set(macro.pins) - set(PINS))
+    if extra:
+        raise DatasheetError(f"{lef}: PIN {', '.join(extra)} is not a port of dublo")
+    rows, several = [], False
+    for name in PINS:
+        edges = pin_edges(macro, name)
+        if len(edges) == 1:
+            edge, layer, centre = edges[0]
+            rows.append(f"| {name} | {edge} | {layer} | {centre:.3f} |")
+            continue
+        several = True
+        layers = " and ".join(sorted({layer for _, layer, _ in edges}))
+        rows.append(f"| {name} | {' and '.join(edge for edge, _, _ in edges)} | {layers} | "
+                    + ", ".join(f"{centre:.3f} on the {edge}" for edge, _, centre in edges) + " |")
+    shown = lef.relative_to(ROOT) if lef.is_relative_to(ROOT) else lef
+    text = ["## Outline and pins", "",
+            f"The macro is {macro.width:.3f} um wide and {macro.height:.3f} um high, "
+            f"{fmt(macro.width * macro.height / 1e6)} mm2, as its LEF `{shown}` gives it. Each pin is placed by the "
+            "edge of the outline that it touches and the centre of its shape along that edge, in um from the "
+            "lower-left corner (x on the top and bottom edges, y on the left and right)."]
+    if several:
+        text[-1] += (" A pin that touches two edges, such as a strap across the macro or a pin in a corner, is given "
+                     "on each.")
+    return text + ["", "| Pin | Edge | Layer | Centre along the edge (um) |", "|---|---|---|---|", *rows, ""]
+
+
 def power_up():
     return [
         "## Power-up sequence",
@@ -368,14 +491,8 @@ def power_up():
 
 def electrical(signoff, corners, run, verdicts):
     """The table of every row of every configuration, with the run and its verdicts."""
-    values, tables = {}, {}
-    for config in CONFIGS:
-        folders = [signoff / folder / "spec" for folder in STAND_INS.get(config, [config])]
-        values[config] = {}
-        for folder in folders:
-            for name, found in read_values(folder / "values.csv").items():
-                values[config].setdefault(name, []).extend(found)
-        tables[config] = merged_table([folder / "table.md" for folder in folders])
+    values = {config: read_values(signoff / config / "spec/values.csv") for config in CONFIGS}
+    tables = {config: read_table(signoff / config / "spec/table.md") for config in CONFIGS}
     specs = {config: read_specs(f"signoff/{config}.toml") for config in CONFIGS}
     placed = {(config, name) for _, config, name, _ in ROWS}
     for config in CONFIGS:
@@ -391,9 +508,9 @@ def electrical(signoff, corners, run, verdicts):
                     f"{fmt(corners[name]['temp'])} C, VDDB {fmt(corners[name]['params']['vddb'])} V"
                     + (f", resistors and capacitors {corners[name]['res']}" if "res" in corners[name] else "") + ")"
                     for name in CORNERS)
-        + ". A row's VDDC setting, where it has one, replaces the corner's. Whole-circuit rows simulate the six "
-        "drawn blocks from their extracted netlists. A drawn block's own row simulates that block extracted with the "
-        "others as schematics.",
+        + ". A row's VDDC setting, where it has one, replaces the corner's. Whole-circuit rows simulate the extracted "
+        "macro, the six drawn blocks assembled and extracted whole with their routes. A drawn block's own row "
+        "simulates that block extracted with the others as schematics.",
         "",
         "| Figure | Min | Typ | Max | Unit | Limit | Measured at | Netlist | Status |",
         "|---|---|---|---|---|---|---|---|---|",
@@ -427,9 +544,11 @@ def electrical(signoff, corners, run, verdicts):
 
 def drawn_blocks(reports, pictures, run):
     text = ["## Drawn blocks", "",
-            "Each block is drawn by its own Magic script from the kit's device generators (`layout/`), and signed "
-            "off alone in its own configuration: DRC in KLayout's deck and Magic's full rules, LVS by netgen, and its "
-            "one row on the extracted netlist.", "",
+            "Each block is drawn by its own Magic script from the kit's device generators (`layout/`) and signed "
+            "off alone in its own configuration, with DRC in KLayout's deck and Magic's full rules, LVS by netgen and "
+            "its one row on the extracted netlist. `layout/dublo.tcl` places the six blocks in the macro `dublo` and "
+            "draws the routes, straps and pins between them. The macro is signed off the same way in "
+            "`signoff/macro.toml`, with its start-up row on the whole extraction.", "",
             "| Block | Contents | Area (um2) | Wiring (fF) | Configuration | Verdict |", "|---|---|---|---|---|---|"]
     for config, block in CONFIGS.items():
         if block is None:
@@ -467,7 +586,7 @@ def drift(records):
         "| Temperature (C) | Frequency (GHz) | Error from the target (%) |", "|---|---|---|",
         *(f"| {temp} | {fmt(frequency)} | {fmt(error)} |" for temp, frequency, error in ends),
         "",
-        f"Run: `make drift` on the six extracted blocks, recorded in `doc/records/drift.csv`.",
+        "Run: `make drift` on the extracted macro, recorded in `doc/records/drift.csv`.",
         "",
     ]
 
@@ -689,7 +808,8 @@ def build(run, signoff, records, out, work):
         need_file(out / picture, "layout picture (make picture)")
     out.mkdir(parents=True, exist_ok=True)
     page = (introduction(corners) + block_diagram() + pins(ROOT / "src/dublo.spice", ROOT / "tb/fixture.spice")
-            + power_up() + electrical(signoff, corners, run, {config: report[0] for config, report in reports.items()})
+            + outline(ROOT / "lef/dublo.lef") + power_up()
+            + electrical(signoff, corners, run, {config: report[0] for config, report in reports.items()})
             + drift(records) + ["## Curves", ""] + startup_curve(signoff, run, work, out)
             + sweep_curve(signoff, records, run, work, out) + pushing_curve(signoff, run, work, out)
             + trim_yield_curve(records, work, out) + drawn_blocks(reports, pictures, run) + coil(ROOT / "src/coil.spice")

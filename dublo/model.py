@@ -27,7 +27,6 @@ HEAD = """\
 * {title}
 .include "{header}"
 .include "{netlist}"
-.include "{root}/src/dublo.spice"
 .include "{root}/src/coil.spice"
 """
 

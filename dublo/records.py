@@ -24,7 +24,7 @@ class Pending(Exception):
     """The trim asked for a code that the model has not run yet."""
 
 
-TARGETS = {"sweep": "model-sweep", "yield": "trim-yield", "drift": "drift"}
+TARGETS = {"sweep": "model-sweep", "yield": "trim-yield", "drift": "drift", "routes": "routes"}
 
 
 def generated(command):
@@ -224,9 +224,70 @@ def drift(log):
     print(f"drift: code {printed['code'][0]:g}, {printed['ppm_per_c'][0]:g} ppm/C")
 
 
+# ROUTES OF THE MACRO
+EXTRACTED = ROOT / "build/extracted"
+# (route, the macro's net, the blocks' own ports on it, the fourth package's estimate in fF)
+ROUTES = [("TP", "tp", [("dublo_core", "tp"), ("dublo_buffer", "in")], 8.0),
+          ("TN", "tn", [("dublo_core", "tn"), ("dublo_buffer", "in")], 8.0),
+          ("CT", "ct", [("dublo_feed", "ct")], 8.0),
+          ("CLKP", "clkp", [("dublo_buffer", "out"), ("dublo_div2", "inp")], 10.0),
+          ("CLKN", "clkn", [("dublo_buffer", "out"), ("dublo_div2", "inn")], 10.0),
+          ("QP", "qp", [("dublo_div2", "qp"), ("dublo_buffer", "in")], 2.0),
+          ("QN", "qn", [("dublo_div2", "qn")], 2.0),
+          ("Q2", "q2", [("dublo_buffer", "out"), ("dublo_div4", "in")], 3.0)]
+ROUTES += [(f"{kind}{bit}", f"{kind.lower()}{bit}", [("dublo_core", f"{kind.lower()}{bit}"), ("dublo_trim", f"{kind.lower()}{bit}")], 4.0)
+           for kind in "GS" for bit in range(5)]
+
+
+def wiring(path):
+    """Extracted wiring capacitance of every net in farads, each capacitor counted on both its nets."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"no extracted netlist {path}: run make routes")
+    totals = {}
+    for line in path.read_text().splitlines():
+        if line[:2].lower() != "cw":
+            continue
+        words = line.split()
+        if len(words) != 4:
+            raise FitError(f"{path}: cannot read '{line}'")
+        for net in words[1:3]:
+            totals[net.lower()] = totals.get(net.lower(), 0.0) + float(words[3])
+    if not totals:
+        raise FitError(f"{path} holds no wiring capacitance")
+    return totals
+
+
+def route_capacitance(folder):
+    """Each route's capacitance: the macro's wiring on the net less the blocks' own wiring on their ports."""
+    macro = wiring(Path(folder) / "dublo.spice")
+    blocks = {}
+    rows = []
+    for route, net, ports, estimate in ROUTES:
+        if net not in macro:
+            raise FitError(f"the extracted macro has no net {net}")
+        own = 0.0
+        for block, port in ports:
+            blocks.setdefault(block, wiring(Path(folder) / f"{block}.spice"))
+            if port not in blocks[block]:
+                raise FitError(f"the extracted {block} has no port {port}")
+            own += blocks[block][port]
+        rows.append((route, macro[net] * 1e15, own * 1e15, (macro[net] - own) * 1e15, estimate))
+    return rows
+
+
+def routes():
+    rows = route_capacitance(EXTRACTED)
+    table = {row[0]: row for row in rows}
+    write_csv(RECORDS / "routes.csv", "routes", ("route", "macro_ff", "blocks_ff", "route_ff", "estimate_ff"),
+              [(route, f"{whole:.2f}", f"{own:.2f}", f"{alone:.2f}", f"{estimate:g}") for route, whole, own, alone, estimate in rows])
+    print(f"routes: TP {table['TP'][3]:.2f} fF, TN {table['TN'][3]:.2f} fF, TP - TN {table['TP'][3] - table['TN'][3]:+.2f} fF, "
+          f"CT {table['CT'][3]:.2f} fF")
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Records: the model's 32-code sweep and trim yield, and the drift run.")
-    parser.add_argument("record", choices=("sweep", "yield", "drift"))
+    parser = argparse.ArgumentParser(description="Records: the model's 32-code sweep and trim yield, the drift run, the macro's routes.")
+    parser.add_argument("record", choices=("sweep", "yield", "drift", "routes"))
     parser.add_argument("--run", type=Path, default=CI_RUN, help="spec folder of the sign-off run (sweep)")
     parser.add_argument("--parts", type=int, default=1000)
     parser.add_argument("--seed", type=int, default=1)
@@ -237,6 +298,8 @@ def main():
             sweep(arguments.run)
         elif arguments.record == "drift":
             drift(DRIFT_RUN)
+        elif arguments.record == "routes":
+            routes()
         else:
             trim_yield(arguments.parts, arguments.seed)
     except (FitError, SimulationError, ValueError, OSError) as error:

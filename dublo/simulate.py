@@ -14,7 +14,6 @@ DECK = """\
 * dublo whole circuit at trim code {code}
 .include "{header}"
 {temp}.include "{netlist}"
-.include "{root}/src/dublo.spice"
 .include "{root}/src/coil.spice"
 .param code={code} vddc_end={{vdd}}
 .include "{root}/tb/fixture.spice"

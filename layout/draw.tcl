@@ -21,6 +21,7 @@ proc draw_vias {} {
             1 {cbox m1 $x $y 0.32 0.32; cbox m2 $x $y 0.32 0.32; cbox via1 $x $y 0.26 0.26}
             2 {cbox m2 $x $y 0.37 0.37; cbox m3 $x $y 0.37 0.37; cbox via2 $x $y 0.28 0.28}
             3 {cbox m3 $x $y 0.40 0.62; cbox m4 $x $y 0.40 0.40; cbox via3 $x $y 0.32 0.32}
+            4 {cbox m4 $x $y 1.20 1.20; cbox m5 $x $y 1.60 1.60; cbox via4 $x $y 1.18 1.18}
         }
     }
 }

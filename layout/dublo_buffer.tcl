@@ -3,8 +3,8 @@
 set STAGES {
     {nfet_01v8_lvt 1.26 0.15 1  pfet_01v8_lvt 3.78 0.35 1}
     {nfet_01v8_lvt 0.84 0.15 1  pfet_01v8_lvt 2.52 0.35 1}
-    {nfet_01v8_lvt 0.84 0.15 1  pfet_01v8     2.52 0.15 1}
-    {nfet_01v8_lvt 2.52 0.15 2  pfet_01v8     7.56 0.15 4}
+    {nfet_01v8_lvt 1.68 0.15 1  pfet_01v8     5.04 0.15 2}
+    {nfet_01v8_lvt 5.04 0.15 4  pfet_01v8    15.12 0.15 8}
 }
 set CC_W     5.0      ;# coupling MIM side (um)
 set RF_L     15.6     ;# feedback resistor leg length (um)

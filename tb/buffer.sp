@@ -1,5 +1,6 @@
 dublo_buffer testbench
 .include ../cells/dublo_buffer.spice
+.include routes.spice
 
 * SUPPLY
 * The ramp is for the bias start-up run. The ac runs use the dc value.
@@ -16,10 +17,7 @@ rsrc src in 700
 xdut in out vddb 0 dublo_buffer
 
 * LOAD
-* What the whole circuit hangs on CLKP: 20 fF of transmitter driver, the 10 fF route estimate in
-* src/dublo.spice and the dublo_div2 clock input. The divider's cin_ff in tb/div2.sp is at most
-* 4.3 fF on its schematic and 6.8 fF drawn, taken as 7 fF.
-cload out 0 37f
+xload out 0 dublo_carrier_load
 
 * LOOP PROBES
 iinjg 0 xdut.gate dc 0 ac 0

@@ -1,6 +1,6 @@
 dublo drawn core start-up from the VDDC ramp at code 31, with the coil, the feed and both tank buffers
 .include ../src/coil.spice
-.include ../src/dublo.spice
+.include routes.spice
 .include ../cells/dublo_feed.spice
 .include ../cells/dublo_buffer.spice
 .include ../cells/dublo_trim.spice
@@ -32,10 +32,11 @@ xcoil tp tn ct dublo_coil
 xfeed vddc ct 0 dublo_feed
 xtrim trim0 trim1 trim2 trim3 trim4 g0 g1 g2 g3 g4 s0 s1 s2 s3 s4 vddc vddb 0 dublo_trim
 xtrimw g0 g1 g2 g3 g4 s0 s1 s2 s3 s4 0 dublo_trim_routes
+xtank tp tn ct 0 dublo_tank_routes
 xbufp tp clkp vddb 0 dublo_buffer
 xbufn tn clkn vddb 0 dublo_buffer
-cclkp clkp 0 30f ; 20 fF transmitter driver and about 10 fF divider input
-cclkn clkn 0 30f
+xloadp clkp 0 dublo_carrier_load
+xloadn clkn 0 dublo_carrier_load
 
 * START KICK
 ikick 0 tp pulse(0 1u 10n 10p 10p 1n 1)

@@ -1,12 +1,15 @@
 import math
+import re
 from pathlib import Path
 
 import pytest
 
-from dublo.datasheet import DatasheetError, read_table, read_values, status_word, summarize
+from dublo.datasheet import (PINS, DatasheetError, outline, pin_edges, read_lef, read_table, read_values, status_word,
+                             summarize)
 
 CASES = Path(__file__).parent / "cases"
 GOOD = CASES / "datasheet_values.csv"
+LEF = CASES / "datasheet_dublo.lef"
 
 
 def test_a_missing_values_file_fails(tmp_path):
@@ -62,3 +65,50 @@ def test_a_garbled_table_fails(tmp_path):
     path.write_text("| Row | Limit | Worst |\n|---|---|---|\n")
     with pytest.raises(DatasheetError, match="header"):
         read_table(path)
+
+
+# THE MACRO'S LEF
+def test_the_lef_gives_the_size_and_each_pin_on_its_edge():
+    macro = read_lef(LEF)
+    assert (macro.name, macro.width, macro.height) == ("dublo", 116.79, 270.17)
+    assert pin_edges(macro, "TP") == [("top", "met5", pytest.approx(31.685))]
+    assert pin_edges(macro, "CLKN") == [("bottom", "met3", pytest.approx(111.815))]
+    assert pin_edges(macro, "TRIM0") == [("left", "met2", pytest.approx(157.96))]
+    assert pin_edges(macro, "F8") == [("right", "met3", pytest.approx(20.185))]
+    assert pin_edges(macro, "VDDB") == [("bottom", "met5", pytest.approx(8.555))]
+    assert pin_edges(macro, "VDDC") == [("left", "met4", pytest.approx(156.36)),
+                                        ("right", "met4", pytest.approx(156.36))]
+
+
+def test_the_outline_section_lists_every_pin_in_order():
+    lines = outline(LEF)
+    assert "116.790 um wide and 270.170 um high, 0.031553 mm2" in lines[2]
+    rows = [line for line in lines if line.startswith("| ")][1:]
+    assert [row.split()[1] for row in rows] == PINS
+    assert "| F8 | right | met3 | 20.185 |" in rows
+    assert "| VSS | bottom and left | met5 | 1.500 on the bottom, 0.920 on the left |" in rows
+
+
+def test_a_pin_missing_from_the_lef_fails(tmp_path):
+    path = tmp_path / "dublo.lef"
+    path.write_text(re.sub(r"  PIN F8\n.*?  END F8\n", "", LEF.read_text(), flags=re.S))
+    with pytest.raises(DatasheetError, match="no PIN F8"):
+        outline(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("RECT 29.685 265.870 33.685 270.170 ;", "RECT 29.685 265.870 33.685 ;", "cannot read"),
+    ("RECT 29.685 265.870 33.685 270.170 ;", "RECT 29.685 265.870 33.685 270.17O ;", "cannot read"),
+    ("SIZE 116.790 BY 270.170 ;", "", "no SIZE"),
+    ("RECT 29.685 265.870 33.685 270.170 ;", "RECT 29.685 200.000 33.685 210.000 ;", "PIN TP touches no edge"),
+])
+def test_a_garbled_lef_fails(tmp_path, old, new, message):
+    path = tmp_path / "dublo.lef"
+    path.write_text(LEF.read_text().replace(old, new))
+    with pytest.raises(DatasheetError, match=message):
+        outline(path)
+
+
+def test_a_missing_lef_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="no file"):
+        read_lef(tmp_path / "dublo.lef")
