@@ -34,7 +34,7 @@ XP3 pre amp VDDB VDDB sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 nf=2 ad=1.4616 as=1.
 * OUTPUT DRIVER
 * Check the drive before changing nf. The kit picks its model bin from the total width, and some
 * nf values lose most of the current (pfet_01v8 w=5.04 nf=3 gives about 15% of nf=1).
-XN4 OUT pre VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.04 l=0.15 nf=4 ad=1.4616 as=1.4616 pd=12.4 ps=12.4 ; the 65 fF of the assembled macro's carrier rail to rail at ss_cold
+XN4 OUT pre VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.04 l=0.15 nf=4 ad=1.4616 as=1.4616 pd=12.4 ps=12.4 ; the 69 fF of the assembled macro's carrier rail to rail at ss_cold
 XP4 OUT pre VDDB VDDB sky130_fd_pr__pfet_01v8 w=15.12 l=0.15 nf=8 ad=4.3848 as=4.3848 pd=34.88 ps=34.88 ; 3:1 for equal edges
 
 .ends

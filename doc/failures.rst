@@ -374,3 +374,32 @@ Each block was drawn by its own script and brought to a clean DRC and a matched 
   divider rows a reason). The rows stand in ``signoff/pending`` with a ``tool:`` reason, and
   ``make rows-div2`` and ``make rows-div4`` run them one corner at a time, where the check does
   not arise. The divide-by-2's planted fault is judged by the same command.
+
+Assembling the macro
+--------------------
+
+``layout/dublo.tcl`` was brought to a clean DRC and a matched LVS with ``signoff extract`` and
+``signoff run --only drc,lvs,lef,pex`` on ``signoff/macro.toml``. What failed on the way:
+
+- The blocks' sizes came out 200 times too small, so the first floorplan was 4.5 x 28.6 um.
+  ``layout/draw.tcl`` sets Magic's units to microns, and the script scaled ``box values`` as if
+  they were internal units. It now takes them as they come.
+- Via 4 drawn at the cut's own 0.8 um gave no cut in the GDS, and TP, TN and CT were open at their
+  pins. Magic draws a via 4 contact with its 0.19 um metal 4 border (1.18 um), as its via 1 to via 3
+  carry theirs, and the helper in ``layout/draw.tcl`` now does.
+- CLKP and CLKN missed the buffers' output devices in LVS. The output's metal 2 is a C round the
+  drain vias, and the first via 2 landed in its empty middle. It now sits on the top bar.
+- VDDB of the divide-by-2 was open: its via stack went to the middle of the merged metal 2 shape
+  (the rail and the bias leg above it), 1.2 um above the 0.5 um rail. It now lands on the rail.
+- Via 2 spacing in the trim channel: the drivers' G1 pin and the core's sit 0.3 um apart, so their
+  two via 2 on one track broke via2.2. Where the two metal 3 lines overlap, the net takes no track.
+- The carrier route is 38 fF a side in the extraction (``make routes``), against the 10 fF
+  estimate, almost all of it the metal 3 column from each buffer to the bottom edge, to the
+  substrate. With the 65 fF that the buffer then drives, its output at ss_cold swung 1.28 V of
+  1.62 V with a 0.2 V input (``tb/buffer.sp`` on the extracted buffer, 37 fF before: 1.65 V).
+  Moving the column out from under the VSS strap changed nothing. The predriver and the output
+  driver are now twice as wide, which gave 1.59 V (1.70 V with a 0.9 V input) and 0.50 mA at
+  ss_cold, and moved the total power at tt from 4.57 to 5.19 mW (``typ`` on the extracted macro).
+- dublo_buffer, LVS: the wider predriver as two nfet fingers of 0.84 um shorted its output to VSS.
+  With fingers that short, a source via's metal 2 reaches the drain line, which the script runs to
+  the right of the last drain. The predriver's nfet is one finger of 1.68 um.

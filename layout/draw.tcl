@@ -25,6 +25,27 @@ proc draw_vias {} {
         }
     }
 }
+# Vias of a stack on a square grid inside a rectangle, with each layer's metal over all of it. Each
+# via layer keeps its own pitch. The grid starts on the 5 nm grid, or a cut can snap 5 nm short
+# and go missing from the GDS.
+proc via_field {stack x1 y1 x2 y2 {pitch {1 0.8 2 0.8 3 0.8 4 1.6}}} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    set metals {1 {m1 m2} 2 {m2 m3} 3 {m3 m4} 4 {m4 m5}}
+    foreach n $stack {
+        foreach layer [dict get $metals $n] {rect $layer $x1 $y1 $x2 $y2}
+        set p [dict get $pitch $n]
+        set nx [expr {max(1, int(floor(($x2 - $x1) / $p)))}]
+        set ny [expr {max(1, int(floor(($y2 - $y1) / $p)))}]
+        set x0 [g [expr {($x1 + $x2 - ($nx - 1) * $p) / 2.0}]]
+        set y0 [g [expr {($y1 + $y2 - ($ny - 1) * $p) / 2.0}]]
+        for {set i 0} {$i < $nx} {incr i} {
+            for {set j 0} {$j < $ny} {incr j} {
+                via $n [expr {$x0 + $i * $p}] [expr {$y0 + $j * $p}]
+            }
+        }
+    }
+}
 # generated device: cell, width, height (um)
 set NDEF 0
 proc mkdef {gen args} {

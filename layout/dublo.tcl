@@ -11,9 +11,6 @@ set BOT_GAP   2.0      ;# divide-by-2 to the bottom edge
 set SIDE_GAP  1.5      ;# between the blocks of the divider row
 set CT_W      8.0      ;# CT strap, metal 5
 set PAD_W     4.0      ;# TP and TN pads, metal 5
-set STRAP_W   3.0      ;# VSS and VDDB straps, metal 5
-set VDDC_W    2.4      ;# VDDC strap, metal 4
-set BUS_W     1.0      ;# VSS and VDDB buses of the divider row, metal 4
 set CLK_W     0.4      ;# carrier routes
 set DUMMY_W   2.4      ;# QN dummy MIM side, the drawn converter's input at 2.44 GHz
 
@@ -94,7 +91,7 @@ set YDIV [expr {$YCLK - $CLK_GAP - [y2 dublo_div2]}]
 # one is flipped, so that each buffer's input faces its tank node.
 set XBUF [expr {[x2 dublo_core] + $BUF_GAP - [x1 dublo_buffer]}]
 set YBUF [expr {$H - $TOP_GAP - [y2 dublo_buffer]}]
-set HALF_W [expr {$XBUF + [x2 dublo_buffer]}]
+set HALF_W [expr {$XBUF + [x2 dublo_buffer] + 0.525}]   ;# room for the carrier column at the edge
 set W [expr {2 * $HALF_W}]
 set XC $HALF_W
 proc X {x} {expr {$::XC + $x}}
@@ -175,51 +172,76 @@ foreach name $TRIM_PINS {
     incr n
 }
 
-# VDDC
-# One metal 3 line joins the trim drivers' VDDC track to the feed's VDDC head, between the pins of
-# bits 2 and 3, and takes the metal 4 strap that runs to both side edges.
-set XV [expr {$XTRIM + 20.1}]
-set YVT [expr {$YTRIM - 3.75}]
-set YVH [expr {$YFEED + 52.7}]
-set YVS [expr {$YTB - 1.0 - 2 * $TRACK_P}]
-vwire m3 [X $XV] [expr {$YVH - 0.2}] [expr {$YVT + 0.2}] 0.4
-via 2 [X $XV] $YVT
-via {1 2} [X $XV] $YVH
-via 3 [X $XV] $YVS
-pin VDDC m4 0 [expr {$YVS - $VDDC_W / 2}] $W [expr {$YVS + $VDDC_W / 2}] inout power
-
-# SUPPLY STRAPS
-# VSS on the outer and VDDB on the inner metal 5 strap of each side, from the buffers to the
-# bottom edge, where they are pinned.
-set XVSS [expr {$HALF_W - $STRAP_W / 2}]
+# SUPPLIES
+# The straps, buses and via fields are sized for under 5 mV of drop at the worst currents
+# (Recorded runs, Supply drop). VSS takes the outer and VDDB the inner metal 5 strap of each side,
+# over the tank buffers and down to the bottom edge, where they are pinned. Every via field has
+# its own pitch per layer, denser than the blocks' default.
+set FINE {1 0.5 2 0.6 3 0.6 4 1.6}
 lassign $BUF_VSS XBS YBS0
 lassign $BUF_VDDB XBD YBD
-set XVDDB [expr {$XBUF + $XBD}]
-set YSTRAP [expr {$YBUF + [y2 dublo_buffer]}]
+set VSS_IN [expr {$XBUF + 4.0}]
+set VDDB_IN [expr {$XBUF - 1.6}]
+set VDDB_OUT [expr {$XBUF + 2.4}]
+set XSV [expr {$XBUF + $XBS}]                ;# VSS stacks, inside the VSS strap
+set XVDDB [expr {$XBUF + 0.4}]               ;# VDDB stacks, on the VDDB strap's centre
 foreach s {-1 1} {
-    rect m5 [X [expr {$s * $XVSS - $STRAP_W / 2}]] 0 [X [expr {$s * $XVSS + $STRAP_W / 2}]] $YSTRAP
-    rect m5 [X [expr {$s * $XVDDB - $STRAP_W / 2}]] 0 [X [expr {$s * $XVDDB + $STRAP_W / 2}]] $YSTRAP
+    rect m5 [X [expr {$s * $VSS_IN}]] 0 [X [expr {$s * $HALF_W}]] $H
+    rect m5 [X [expr {$s * $VDDB_IN}]] 0 [X [expr {$s * $VDDB_OUT}]] [expr {$H - 4.0}]
 }
-pin VSS m5 [X [expr {-$HALF_W}]] 0 [X [expr {-$HALF_W + $STRAP_W}]] 1.6 inout ground
-pin VDDB m5 [X [expr {-$XVDDB - $STRAP_W / 2}]] 0 [X [expr {-$XVDDB + $STRAP_W / 2}]] 1.6 inout power
+pin VSS m5 [X [expr {-$HALF_W}]] 0 [X [expr {-$VSS_IN}]] 1.6 inout ground
+pin VDDB m5 [X [expr {-$VDDB_OUT}]] 0 [X [expr {-$VDDB_IN}]] 1.6 inout power
 
-# Buffer rails: a stack on each, where the buffer's own metal 2 leaves room
-foreach s {-1 1} {
-    via {1 2 3 4} [X [expr {$s * ($XBUF + $XBS)}]] [expr {$YBUF + $YBS0}]
-    via {1 2 3 4} [X [expr {$s * $XVDDB}]] [expr {$YBUF + $YBD}]
+# A rail of metal 1 taken up to metal 4: via 1 within the rail, via 2 and 3 on wider metal
+proc rail_field {x1 x2 y h} {
+    via_field {1} [X $x1] [expr {$y - $h / 2}] [X $x2] [expr {$y + $h / 2}] $::FINE
+    via_field {2 3} [X $x1] [expr {$y - 0.55}] [X $x2] [expr {$y + 0.55}] $::FINE
 }
-# Core and feed rings, out to the VSS straps below the buffers
-set XSV [expr {$XBUF + $XBS}]
+
+# Tank buffers: fields on each rail where the buffer's metal 2 leaves room, joined on metal 4 under
+# their strap. Returns the two rails' heights.
+proc buffer_rails {s xb yb} {
+    lassign $::BUF_VSS xs ys
+    lassign $::BUF_VDDB xd yd
+    set ys [expr {$yb + $ys}]
+    set yd [expr {$yb + $yd}]
+    foreach {x1 x2} {4.97 7.47 10.0 11.15} {rail_field [expr {$s * ($xb + $x1)}] [expr {$s * ($xb + $x2)}] $ys 0.4}
+    foreach {x1 x2} {0.0 1.72 2.35 4.09} {rail_field [expr {$s * ($xb + $x1)}] [expr {$s * ($xb + $x2)}] $yd 0.4}
+    rect m4 [X [expr {$s * ($xb + 4.97)}]] [expr {$ys - 0.6}] [X [expr {$s * ($xb + 11.15)}]] [expr {$ys + 0.6}]
+    rect m4 [X [expr {$s * ($xb - 0.6)}]] [expr {$yd - 0.6}] [X [expr {$s * ($xb + 4.09)}]] [expr {$yd + 0.6}]
+    return [list $ys $yd]
+}
 foreach s {-1 1} {
-    foreach y [list [expr {$YCORE - 45.0}] [expr {$YCORE - 70.0}]] {
-        hwire m1 $y [X [expr {$s * 35.0}]] [X [expr {$s * $XSV}]] 0.6
-        via {1 2 3 4} [X [expr {$s * $XSV}]] $y
-    }
-    foreach y [list [expr {$YFEED - 30.0}] [expr {$YFEED + 30.0}]] {
+    lassign [buffer_rails $s $XBUF $YBUF] yvss yvddb
+    foreach x {6.0 10.3} {via 4 [X [expr {$s * ($XBUF + $x)}]] $yvss}
+    foreach x {0.0 1.6} {via 4 [X [expr {$s * ($XBUF + $x)}]] $yvddb}
+}
+
+# Core: the pair's source bar carries the core's whole current. It leaves at both ends of the bar
+# under the TP and TN spines, on a short metal 2 neck that keeps the spines' load to VSS small, for
+# a metal 2 and 3 plate beside them. The plate joins a bus above the core, and that bus reaches the
+# VSS straps over the buffers.
+set YPL [expr {$YCORE - 4.5}]
+set YBT1 [expr {$H - 5.4}]
+set YBT2 [expr {$H - 2.0}]
+foreach s {-1 1} {
+    rect m2 [X [expr {$s * 24.5}]] [expr {$YCORE - 1.0}] [X [expr {$s * 28.0}]] [expr {$YCORE + 1.0}]
+    rect m2 [X [expr {$s * 27.6}]] $YPL [X [expr {$s * 34.4}]] $YBT2
+    rect m3 [X [expr {$s * 27.6}]] $YPL [X [expr {$s * 34.4}]] $YBT2
+    via_field {2} [X [expr {$s * 27.8}]] [expr {$YPL + 0.2}] [X [expr {$s * 34.2}]] [expr {$YBT2 - 0.2}] $FINE
+    rect m2 [X [expr {$s * 34.4}]] $YBT1 [X [expr {$s * ($HALF_W - 0.2)}]] $YBT2
+    rect m3 [X [expr {$s * 34.4}]] $YBT1 [X [expr {$s * ($HALF_W - 0.2)}]] $YBT2
+    via_field {3 4} [X [expr {$s * ($VSS_IN + 0.2)}]] $YBT1 [X [expr {$s * ($HALF_W - 0.2)}]] $YBT2 $FINE
+}
+
+# Core and feed rings, out to the VSS straps below the buffers
+foreach s {-1 1} {
+    foreach y [list [expr {$YCORE - 45.0}] [expr {$YCORE - 70.0}] [expr {$YFEED - 30.0}] [expr {$YFEED + 30.0}]] {
         hwire m1 $y [X [expr {$s * 34.2}]] [X [expr {$s * $XSV}]] 0.6
         via {1 2 3 4} [X [expr {$s * $XSV}]] $y
     }
 }
+
 # Trim drivers: VSS at both ends, VDDB at the right end
 set YTS [expr {$YTRIM + 1.2}]
 set YTD [expr {$YTRIM - 2.85}]
@@ -230,14 +252,27 @@ foreach s {-1 1} {
 hwire m2 $YTD [X [expr {$XTRIM + 37.0}]] [X $XVDDB] 0.5
 via {2 3 4} [X $XVDDB] $YTD
 
+# VDDC: a metal 4 strap across the macro over the feed's VDDC head, pinned at both side edges, and
+# a via field from the head up into it. The trim drivers' VDDC track comes down to it on one metal
+# 3 line between the pins of bits 2 and 3.
+set YVS1 [expr {$YTB - $BAND_H - 4.9}]
+set YVS2 [expr {$YTB - $BAND_H + 0.1}]
+pin VDDC m4 0 $YVS1 $W $YVS2 inout power
+via_field {1 2 3} [X -6.4] [expr {$YFEED + 51.75}] [X 6.4] [expr {$YFEED + 53.6}] $FINE
+set XV [expr {$XTRIM + 20.1}]
+set YVT [expr {$YTRIM - 3.75}]
+vwire m3 [X $XV] [expr {$YVS2 - 0.6}] [expr {$YVT + 0.2}] 0.4
+via 2 [X $XV] $YVT
+via 3 [X $XV] [expr {$YVS2 - 0.6}]
+
 # DIVIDER ROW
-# Carriers: each buffer output drops on metal 3 to the bottom edge, in the gap between the straps. At the carrier track each
+# Carriers: each buffer output drops on metal 3 to the bottom edge, along the side edge. At the carrier track each
 # takes a metal 4 branch to a metal 3 drop just outside the divide-by-2's own lines, then a metal 4
 # jog of the same shape into its input bar; INP lies 4.8 um above INN, so CLKP jogs up and CLKN
 # down, and both branches keep one length and one layer.
 set XOUT [expr {$XBUF + [lindex $BUF_OUT 0]}]
 set YOUT [expr {$YBUF + [lindex $BUF_OUT 1]}]
-set XCOL [expr {$XBUF + 6.8}]                ;# carrier column, between the VDDB and VSS straps
+set XCOL [expr {$HALF_W - 0.55}]            ;# carrier column, under the VSS strap's outer edge
 set YJOG [expr {$YDIV - 5.6}]
 foreach s {-1 1} name {CLKP CLKN} yin [list [expr {$YDIV - 3.2}] [expr {$YDIV - 8.0}]] {
     via 2 [X [expr {$s * $XOUT}]] $YOUT
@@ -264,24 +299,25 @@ set XDUM [expr {[x1 dublo_div2] - $SIDE_GAP - $mw / 2}]
 place $MDEF h [X $XDUM] [expr {$YDIV + 5.2}]
 hwire m4 [expr {$YDIV + 5.2}] [X [expr {$XDUM + 0.2}]] [X -3.9] 0.4
 
-# Divider-row supplies: a metal 4 bus each, joined to the straps
+# Divider-row supplies: a metal 4 bus each, joined to the straps by via 4 fields and to each
+# block's rail by via fields
 set YBV [expr {$YDIV + 12.5}]
 set YBS [expr {$YDIV - 22.44}]
-hwire m4 $YBV [X [expr {-$XVDDB}]] [X $XVDDB] $BUS_W
-hwire m4 $YBS [X [expr {-$XSV}]] [X $XSV] $BUS_W
+rect m4 [X [expr {-$VDDB_OUT}]] [expr {$YBV - 1.0}] [X $VDDB_OUT] [expr {$YBV + 1.0}]
+rect m4 [X [expr {-$HALF_W + 0.2}]] [expr {$YBS - 1.0}] [X [expr {$HALF_W - 0.2}]] [expr {$YBS + 1.0}]
 foreach s {-1 1} {
-    via 4 [X [expr {$s * $XVDDB}]] $YBV
-    via 4 [X [expr {$s * $XSV}]] $YBS
-    via {2 3} [X [expr {$s * 3.0}]] $YBV
-    via {1 2 3} [X [expr {$s * 3.0}]] $YBS
+    via_field {4} [X [expr {$s * ($VDDB_IN + 0.2)}]] [expr {$YBV - 1.0}] [X [expr {$s * ($VDDB_OUT - 0.2)}]] [expr {$YBV + 1.0}] $FINE
+    via_field {4} [X [expr {$s * ($VSS_IN + 0.2)}]] [expr {$YBS - 1.0}] [X [expr {$s * ($HALF_W - 0.2)}]] [expr {$YBS + 1.0}] $FINE
+    via_field {2 3} [X [expr {$s * 0.6}]] [expr {$YBV - 0.55}] [X [expr {$s * 4.9}]] [expr {$YBV + 0.55}] $FINE
+    rail_field [expr {$s * 0.6}] [expr {$s * 9.2}] $YBS 0.4
 }
-foreach {x y ybus stack} [list [expr {$XCONV + $XBD}] [expr {$YCONV + $YBD}] $YBV {1 2 3} \
-                               [expr {$XCONV + $XBS}] [expr {$YCONV + $YBS0}] $YBS {1 2 3} \
-                               [expr {$XDIV4 + 7.0}] [expr {$YDIV4 + 1.9}] $YBV {1 2 3} \
-                               [expr {$XDIV4 + 7.0}] [expr {$YDIV4 - 5.4}] $YBS {1 2 3}] {
-    via $stack [X $x] $y
-    vwire m4 [X $x] [expr {min($y, $ybus) - 0.2}] [expr {max($y, $ybus) + 0.2}] 0.4
-}
+lassign [buffer_rails 1 $XCONV $YCONV] yvss yvddb
+rect m4 [X [expr {$XCONV + 4.97}]] $YBS [X [expr {$XCONV + 11.15}]] $yvss
+rect m4 [X [expr {$XCONV + 0.0}]] $yvddb [X [expr {$XCONV + 4.09}]] $YBV
+rail_field [expr {$XDIV4 + 0.5}] [expr {$XDIV4 + 13.5}] [expr {$YDIV4 + 2.15}] 0.5
+rail_field [expr {$XDIV4 + 0.5}] [expr {$XDIV4 + 13.5}] [expr {$YDIV4 - 5.76}] 0.5
+rect m4 [X [expr {$XDIV4 + 0.5}]] [expr {$YDIV4 + 1.9}] [X [expr {$XDIV4 + 13.5}]] $YBV
+rect m4 [X [expr {$XDIV4 + 0.5}]] $YBS [X [expr {$XDIV4 + 13.5}]] [expr {$YDIV4 - 5.51}]
 # the dummy's bottom plate, from its metal 4 strip on the outer side
 vwire m4 [X [expr {$XDUM - $mw / 2 + 0.26}]] $YBS [expr {$YDIV + 5.2}] 0.48
 

@@ -4,7 +4,6 @@ set LEG_GAP   2.0      ;# between the two legs (um)
 set MIM_SIDE  30       ;# decoupling unit side (um)
 set ROWS      3        ;# unit rows, two units a row
 set PLATE_GAP 1.0      ;# between bottom plates, filled with metal 3 (um)
-set VIA_PITCH 0.8      ;# via fields, every layer (um)
 set HEAD_GAP  1.9      ;# CT heads' metal 3 above the array's MIM (capm.11 asks 1.34 um)
 set RING_W    0.6      ;# substrate tap ring (um)
 
@@ -15,21 +14,6 @@ file mkdir $OUT
 source layout/draw.tcl
 cellname rename (UNNAMED) dublo_feed
 
-# Vias of a stack on a square grid inside a rectangle, with each layer's metal over all of it.
-# The grid starts on the 5 nm grid, or a cut can snap 5 nm short and go missing from the GDS.
-proc via_field {stack x1 y1 x2 y2} {
-    set metals {1 {m1 m2} 2 {m2 m3} 3 {m3 m4}}
-    foreach n $stack {foreach layer [dict get $metals $n] {rect $layer $x1 $y1 $x2 $y2}}
-    set nx [expr {max(1, int(floor(($x2 - $x1) / $::VIA_PITCH)))}]
-    set ny [expr {max(1, int(floor(($y2 - $y1) / $::VIA_PITCH)))}]
-    set x0 [g [expr {($x1 + $x2 - ($nx - 1) * $::VIA_PITCH) / 2.0}]]
-    set y0 [g [expr {($y1 + $y2 - ($ny - 1) * $::VIA_PITCH) / 2.0}]]
-    for {set i 0} {$i < $nx} {incr i} {
-        for {set j 0} {$j < $ny} {incr j} {
-            via $stack [expr {$x0 + $i * $::VIA_PITCH}] [expr {$y0 + $j * $::VIA_PITCH}]
-        }
-    }
-}
 
 # DECOUPLING ARRAY
 # Two columns of three units. The left column is mirrored, so that every bottom-plate contact
