@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work, and a second review of the plan followed once the
 first cut existed. Each finding below is a failing case worked through the plan, with its fix and
 the test or run that covers it now. Rows R1 to R8 come from the first review, S1 and S2 from the
-second, T1 to T10 from the review of the first cut and of the plan for the drawn core, and U1 to U3
+second, T1 to T10 from the review of the first cut and of the plan for the drawn core, U1 to U3
 and V1 to V5 from the review of the landed specification and of the plan for the other blocks
-drawn. Where a run is named, it is a bench of a configuration in ``signoff/``, a test under
+drawn, and W1 to W8 from the review of the plan for the assembled macro and the start-boost mode.
+W1, W2, W5, W6 and W8 bear on the start-boost mode, which is not built yet. Where a run is named, it is a bench of a configuration in ``signoff/``, a test under
 ``tests/``, or a make target whose figures are kept in the Recorded runs note.
 
 .. list-table::
@@ -234,4 +235,63 @@ drawn. Where a run is named, it is a bench of a configuration in ``signoff/``, a
        fixed-width model files, which the sign-off does not load. No size moved. The divide-by-2's
        bias resistor became four drawn legs of 10.28 um, since each leg has its own heads.
      - LVS of each drawn block, and the baseline run in Recorded runs.
-
+   * - W1
+     - ss_cold and tt. The pair's source junctions pass 63 pA at 0.3 V and 45 nA at 0.5 V, so a
+       1 Mohm pull-up leaves the body near 0.5 V, and a boost left on while transmitting breaks the
+       core power row at tt and the bank's range at ss_cold.
+     - serious
+     - The boost is on only while VDDB is absent, an nfet gated by VDDB empties the body, and a
+       network sets the body level itself.
+     - Not built (start-boost mode). No run covers it yet.
+   * - W2
+     - A row on the change of mode could not fail in a short run, since the body rises over
+       0.3 to 1.5 us after release, and a long run on the extracted macro costs 17 to 23 minutes a
+       corner.
+     - serious
+     - No mode pin, so no change of mode while transmitting. The fast direction, VDDB rising, is
+       inside the sequence rows.
+     - Not built (start-boost mode). ``sequence_amplitude`` and ``sequence_divider`` will cover the
+       fast direction once the body network exists.
+   * - W3
+     - The planned boost rows, with mismatch samples, a fault on them and long mode-change runs,
+       would take CI to 50 to 60 minutes.
+     - serious
+     - For this package: ``signoff/macro.toml`` runs beside the macro's benches on two cores, with
+       three start-up runs and one LVS fault, and every whole-circuit run simulates the extracted
+       macro, whose start-up runs took 194 s against 202 s on six extracted blocks (three runs of
+       ``startup`` at tt, one after the other). The boost rows are not built.
+     - The CI time and its longest runs in Recorded runs (CI time).
+   * - W4
+     - ``tb/stress.sp`` probes the bank nodes and the switch gates inside the core. Once the macro
+       is the listed cell, a layout fault leaves only the top cell's labels to name nets, so the
+       stress run of a layout fault would crash.
+     - serious
+     - ``layout/dublo.tcl`` labels XCORE/A0 to XCORE/B4 and G0 to S4 in the top cell, as the
+       schematic names them.
+     - A layout fault run once by hand: ``trim_pins_crossed`` planted in a copy, which fails LVS,
+       and ``stress`` at tt on its extraction printed every probe (1.329 V). The faults in CI.
+   * - W5
+     - The boost fault first planned, the body switch's gate on VDDC, leaves the body at 0.50 V at
+       ss_cold and cannot fail its row.
+     - serious
+     - The fault becomes the pair's p-well taps strapped to VSS in the cell and the core's script.
+     - Not built (start-boost mode).
+   * - W6
+     - The vertical npn of the sources, the p-well and the deep n-well is in no extracted netlist,
+       and at these currents its beta is near 1.
+     - minor
+     - Booked by hand from the kit's npn_05v5 model.
+     - Not built (start-boost mode).
+   * - W7
+     - At ff_hot and 0.9 V the core draws up to about 3 mA, against the 1.9 mA planned for the CT
+       route.
+     - minor
+     - CT runs on an 8 um metal 5 strap from its pin to a via 4 field on the feed's top plate, and
+       the core's return leaves the pair's source bar at both ends for a metal 2 and 3 plate and bus
+       to 8.3 um metal 5 VSS straps. VDDC, VDDB and VSS are sized with via fields for under 5 mV.
+     - The supply drop computed from the drawn straps in Recorded runs (Supply drop).
+   * - W8
+     - The body currents in U3 came from windows not aligned to whole cycles.
+     - minor
+     - Body currents are recorded as whole-cycle averages.
+     - Not built (start-boost mode).

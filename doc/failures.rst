@@ -393,13 +393,14 @@ Assembling the macro
   (the rail and the bias leg above it), 1.2 um above the 0.5 um rail. It now lands on the rail.
 - Via 2 spacing in the trim channel: the drivers' G1 pin and the core's sit 0.3 um apart, so their
   two via 2 on one track broke via2.2. Where the two metal 3 lines overlap, the net takes no track.
-- The carrier route is 38 fF a side in the extraction (``make routes``), against the 10 fF
+- The carrier route is 42 fF a side in the extraction (``make routes``), against the 10 fF
   estimate, almost all of it the metal 3 column from each buffer to the bottom edge, to the
-  substrate. With the 65 fF that the buffer then drives, its output at ss_cold swung 1.28 V of
+  substrate. With the 68 fF that the buffer then drove, its output at ss_cold swung 1.28 V of
   1.62 V with a 0.2 V input (``tb/buffer.sp`` on the extracted buffer, 37 fF before: 1.65 V).
   Moving the column out from under the VSS strap changed nothing. The predriver and the output
-  driver are now twice as wide, which gave 1.59 V (1.70 V with a 0.9 V input) and 0.50 mA at
-  ss_cold, and moved the total power at tt from 4.57 to 5.19 mW (``typ`` on the extracted macro).
+  driver are now twice as wide, which gave 1.58 V (1.70 V with a 0.9 V input) and 0.51 mA at
+  ss_cold with the final 69 fF, and moved the total power at tt from 4.57 to 5.27 mW (``typ`` on
+  the extracted macro).
 - dublo_buffer, LVS: the wider predriver as two nfet fingers of 0.84 um shorted its output to VSS.
   With fingers that short, a source via's metal 2 reaches the drain line, which the script runs to
   the right of the last drain. The predriver's nfet is one finger of 1.68 um.
