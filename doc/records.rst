@@ -143,6 +143,15 @@ the six extracted blocks, 3.2 min) and every row held:
 - Buffer phase margin at least 61.5 deg (ss_passives_low) and bias settling at most 2.4 ns.
 - dublo_div2 divides by 2 at 2.44 and 3 GHz, and dublo_div4 by 4, at every crossing.
 
+With the macro assembled, ``make crossings`` ran once more on the circuit of commit a710b47: the
+whole-circuit bench (``ends``) on the extracted macro, and each block's bench on that block's
+extraction, with the buffer's doubled output stage (4.7 min on 3 cores). Every row held:
+
+- Core start at 0.6 V, code 31: 13.6 to 24.2 ns (worst at ss_cold_high).
+- Code 0 at least 2.495 GHz (ff_passives_high) and code 31 at most 2.378 GHz (ss_passives_low).
+- Buffer phase margin at least 63.7 deg (ss_passives_low) and bias settling at most 2.4 ns.
+- dublo_div2 divides by 2 at 2.44 and 3 GHz, and dublo_div4 by 4, at every crossing.
+
 Sweep start
 -----------
 
@@ -427,13 +436,108 @@ six blocks drawn.
 The route estimates lowered every frequency by about 0.4% and moved the crossing code down by one
 to two codes at every corner. The renaming moved nothing (Design review, V5).
 
+Macro routes
+------------
+
+``make routes`` extracts the whole macro and each block alone (``signoff extract``, capacitance
+only) and takes each route as the macro's wiring capacitance on the net less the blocks' own
+wiring on its ports (``doc/records/routes.csv``). On the layout of commit a710b47:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Route
+     - Extracted
+     - Estimate before assembly
+   * - TP
+     - 7.30 fF
+     - 8 fF
+   * - TN
+     - 7.36 fF
+     - 8 fF
+   * - CT
+     - 33.8 fF
+     - 8 fF
+   * - CLKP, CLKN
+     - 42.3 and 41.9 fF
+     - 10 fF
+   * - QP, QN, Q2
+     - 0.74, 1.71 and 0.37 fF
+     - 2, 2 and 3 fF
+   * - G0 to G4, S0 to S4
+     - 2.0 to 4.8 fF
+     - 4 fF
+
+TP carries 0.06 fF less than TN, well inside the 2 fF that would call for mending. Most of each
+tank route is the metal 2 and 3 plate that takes the core's VSS current out past the spines (about
+3 fF a side, against 4.4 fF without it). CT's strap crosses the core and the drivers on metal 5,
+and its capacitance is held by the 10.9 pF decoupling. The carrier columns run the macro's height
+to the bottom edge, so each carries about four times the estimate; the buffer's output stage was
+doubled for it (Design failures, Assembling the macro). The block configurations take these
+figures, rounded, from ``tb/routes.spice``.
+
+Macro size
+----------
+
+The macro is 117.84 um wide and 270.17 um high, 0.0318 mm2, about 6% over the 0.03 mm2 the plan
+aimed at (``make layout``, the layout of commit a710b47). The six blocks alone take 0.0165 mm2.
+The height is the stack of core, drivers, feed and divider row on the centre line under the coil's
+centre tap, and the width the core with a buffer on each side and the carrier columns at the edges.
+
+Supply drop
+-----------
+
+Extraction is capacitance only, so the drop on the supply straps is computed by hand from the
+drawn geometry of ``layout/dublo.tcl`` and the kit's sheet and via resistances at the corner's
+resistor setting (``libs.tech/combined/rescap``: low at ff_hot, typical at tt, high at ss_cold).
+The currents are the core's at code 16 in ``typ`` on the extracted macro at each corner's VDDC
+(3.02, 1.87 and 1.28 mA, single-corner runs on the layout of commit a710b47), and each tank
+buffer's supply current from ``tb/buffer.sp`` on the extracted buffer with its 69 fF load (0.91,
+0.71 and 0.51 mA).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Resistance (ff_hot, tt, ss_cold)
+     - Drop at ff_hot
+     - Drop at tt
+     - Drop at ss_cold
+   * - VDDC, one side pin to the feed's head
+     - 0.51, 0.66, 0.93 ohm
+     - 1.5 mV
+     - 1.2 mV
+     - 1.2 mV
+   * - VSS, the pins to the ends of the pair's source bar
+     - 1.15, 1.43, 1.73 ohm a side
+     - 2.4 mV
+     - 2.0 mV
+     - 1.6 mV
+   * - VSS, the pins to a buffer's rail
+     - 1.00, 2.20, 4.71 ohm of via fields, and the strap
+     - 2.7 mV
+     - 3.0 mV
+     - 3.6 mV
+   * - VDDB, the pin to a buffer's rail
+     - 2.75, 4.52, 7.87 ohm
+     - 2.5 mV
+     - 3.2 mV
+     - 4.0 mV
+
+Each VSS row counts the other currents that share the strap. The dividers' row is fed near the
+pins from the same straps and stays under 2 mV. The figures stop at each block's rail. Inside the
+core, the pair's source bar is 0.4 um of metal 2 fed from its two ends, so at 3 mA its middle sits
+about 5 mV above the ends at ff_hot and 4 mV at tt. The core's own drawing sets that, and at the
+start, before the swing builds up, the current is a fraction of these.
+
 Temperature drift
 -----------------
 
 ``make drift`` trims one part at tt and 27 C with the production trim, then runs the chosen code at
-0 and 70 C in the same run (each deck sets its own temperature after the corner's header), on the
-six extracted blocks. It was run once, on the circuit of commit 8c62383, and is recorded in
-``doc/records/drift.csv``.
+0 and 70 C in the same run (each deck sets its own temperature after the corner's header). It ran
+on the six extracted blocks (the circuit of commit 8c62383: code 10, -135.8 ppm/C, +0.30% at 0 C
+and -0.65% at 70 C), and again on the extracted macro, the circuit of commit a710b47, which
+``doc/records/drift.csv`` now holds:
 
 .. list-table::
    :header-rows: 1
@@ -442,16 +546,16 @@ six extracted blocks. It was run once, on the circuit of commit 8c62383, and is 
      - Frequency at code 10
      - Error from 2.44 GHz
    * - 0 C
-     - 2.4473 GHz
+     - 2.4472 GHz
      - +0.30%
    * - 27 C
-     - 2.4382 GHz
-     - -0.07%
+     - 2.4381 GHz
+     - -0.08%
    * - 70 C
      - 2.4241 GHz
      - -0.65%
 
-The drift is -135.8 ppm/C over 0 to 70 C, as the review found on the landed tree (-137 ppm/C at
+The drift is -135.6 ppm/C over 0 to 70 C, as the review found on the landed tree (-137 ppm/C at
 code 13). A part trimmed once at 27 C leaves the specification's 0.5% near 58 C. The kit gives the
 MIM no temperature coefficient, so the drift is the pair's and the switches' capacitance.
 

@@ -61,15 +61,40 @@ def read_figures(path, names):
     return found
 
 
-def noise_shares(table, index=0):
+# Where each subcircuit that can hold the pair sits under the bench's macro instance: the whole
+# extracted macro is flat, and on its schematic the pair is in the core.
+PAIR_PATHS = {"dublo": "xdut", "dublo_core": "xdut.xcore"}
+PAIR_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+
+
+def pair_devices(path):
+    """Noise names of the pair's devices: the nfet_01v8_lvt whose gate is a tank node."""
+    path = Path(path)
+    if not path.is_file():
+        raise NoiseError(f"no netlist {path}")
+    names, inside = set(), None
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.lower().split()
+        if words[:1] == [".subckt"] and len(words) > 1:
+            inside = PAIR_PATHS.get(words[1])
+        elif words[:1] == [".ends"]:
+            inside = None
+        elif inside and len(words) > 5 and words[0].startswith("x") and words[5] == PAIR_MODEL and words[2] in ("tp", "tn"):
+            names.add(f"onoise.m.{inside}.{words[0]}.m{PAIR_MODEL}")
+    if not names:
+        raise NoiseError(f"{path} holds no {PAIR_MODEL} gated by TP or TN")
+    return names
+
+
+def noise_shares(table, pair_names, index=0):
     """Output noise power density of the pair, of the coil and of everything, at one frequency."""
     totals = {name: values[index] ** 2 for name, values in table.items()
               if name.startswith("onoise") and name != "onoise_spectrum" and not PARTS.search(name)}
     if "onoise_spectrum" not in table or not totals:
         raise NoiseError("the record holds no device contributions")
-    # The pair is the core's only nfet_01v8_lvt, named xm1 and xm2 in the schematic and one device a
-    # finger in the extracted core.
-    pair = sum(value for name, value in totals.items() if re.search(r"\.xcore\.[^.]+\.msky130_fd_pr__nfet_01v8_lvt$", name))
+    if missing := sorted(set(pair_names) - set(totals)):
+        raise NoiseError(f"the record has no contribution of {missing[0]} and {len(missing) - 1} more of the pair")
+    pair = sum(totals[name] for name in pair_names)
     coil = sum(value for name, value in totals.items() if "xcoil" in name)
     every = table["onoise_spectrum"][index] ** 2
     if not (pair > 0 and coil > 0 and every > pair):
@@ -100,7 +125,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         figures = read_figures(folder / "run.log", ["freq_hz", "amp_v"])
-        pair, coil, every = noise_shares(read_raw(folder / "noise.raw"))
+        pair, coil, every = noise_shares(read_raw(folder / "noise.raw"), pair_devices(folder / "cells.spice"))
         temp_c = float(os.environ["SIGNOFF_TEMP"])
         estimate, factor, quality = phase_noise(figures["freq_hz"], figures["amp_v"], pair, coil, every, temp_c)
     except (NoiseError, KeyError, ValueError) as error:

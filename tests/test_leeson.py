@@ -1,6 +1,6 @@
 import pytest
 
-from dublo.leeson import NoiseError, noise_shares, phase_noise, read_figures, read_raw
+from dublo.leeson import NoiseError, noise_shares, pair_devices, phase_noise, read_figures, read_raw
 
 RAW = """\
 Title: * test
@@ -26,6 +26,20 @@ Values:
 """
 
 
+SCHEMATIC_PAIR = {"onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt"}
+
+# The extracted macro, flat: two pair fingers with drain and source in either order, a buffer's
+# input nfet of the same model and a switch
+FLAT = """\
+.subckt dublo TP TN CT VDDB VSS
+X6 VSS TN TP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.3
+X10 TP TN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.3
+X11 xbufp_mid xbufp_gate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15
+X12 xcore_a4 g4 xcore_b4 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15
+.ends dublo
+"""
+
+
 def write(tmp_path, pair, coil, total):
     path = tmp_path / "noise.raw"
     path.write_text(RAW.format(pair=pair, coil=coil, total=total))
@@ -34,22 +48,37 @@ def write(tmp_path, pair, coil, total):
 
 # KNOWN ANSWERS
 def test_shares_add_devices_once(tmp_path):
-    pair, coil, every = noise_shares(read_raw(write(tmp_path, 1e-9, 2e-9, 3e-9)))
+    pair, coil, every = noise_shares(read_raw(write(tmp_path, 1e-9, 2e-9, 3e-9)), SCHEMATIC_PAIR)
     assert (pair, coil, every) == pytest.approx((1e-18, 4e-18, 9e-18))
 
 
-def test_extracted_pair_fingers_count_as_the_pair(tmp_path):
-    path = write(tmp_path, 1e-9, 2e-9, 3e-9)
-    path.write_text(path.read_text().replace("xcore.xm1.", "xcore.x17."))
-    pair, coil, every = noise_shares(read_raw(path))
-    assert pair == pytest.approx(1e-18)
+def test_the_flat_macro_gives_the_pair_by_its_gates(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(FLAT)
+    assert pair_devices(path) == {"onoise.m.xdut.x6.msky130_fd_pr__nfet_01v8_lvt",
+                                  "onoise.m.xdut.x10.msky130_fd_pr__nfet_01v8_lvt"}
 
 
-def test_a_switch_is_not_the_pair(tmp_path):
+def test_the_schematic_gives_the_pair_in_the_core(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt dublo_core TP TN VSS\nXM1 TP TN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=190 l=0.3\n.ends\n")
+    assert pair_devices(path) == SCHEMATIC_PAIR
+
+
+def test_a_pair_device_missing_from_the_record_fails(tmp_path):
     path = write(tmp_path, 1e-9, 2e-9, 3e-9)
     path.write_text(path.read_text().replace("xm1.msky130_fd_pr__nfet_01v8_lvt", "x8.msky130_fd_pr__nfet_01v8"))
     with pytest.raises(NoiseError):
-        noise_shares(read_raw(path))
+        noise_shares(read_raw(path), SCHEMATIC_PAIR)
+
+
+def test_a_netlist_without_the_pair_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(FLAT.replace(" TN TP VSS sky130", " xbufp_gate TP VSS sky130").replace(" TP TN VSS VSS sky130", " TP g0 VSS VSS sky130"))
+    with pytest.raises(NoiseError):
+        pair_devices(path)
+    with pytest.raises(NoiseError):
+        pair_devices(tmp_path / "none.spice")
 
 
 def test_coil_alone_and_a_noise_factor_of_two():
@@ -94,7 +123,7 @@ def test_garbled_value_fails(tmp_path):
 
 def test_record_without_the_pair_fails(tmp_path):
     with pytest.raises(NoiseError):
-        noise_shares(read_raw(write(tmp_path, 0.0, 2e-9, 3e-9)))
+        noise_shares(read_raw(write(tmp_path, 0.0, 2e-9, 3e-9)), SCHEMATIC_PAIR)
 
 
 def test_no_oscillation_fails():
