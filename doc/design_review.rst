@@ -222,7 +222,9 @@ W1, W2, W5, W6 and W8 bear on the start-boost mode, which is not built yet. Wher
      - 8 fF on each of TP, TN and CT in ``src/dublo.spice``, from a floorplan with the core on the
        coil edge and the buffers mirrored beside it. Code 16 at tt fell from 2.412 to 2.402 GHz on
        the schematic blocks and to 2.397 GHz with all six drawn, so the bank was not re-centred.
-     - ``typ`` (``typical``) and ``sweep`` (``range``), and the baseline run in Recorded runs.
+     - ``typ`` (``typical``) and ``sweep`` (``range``), and the baseline run in Recorded runs. In
+       the assembled macro the routes are extracted (7.3 fF on TP and TN, Recorded runs, Macro
+       routes), and code 16 at tt runs at 2.3968 GHz.
    * - V5
      - The buffer, the divide-by-2 and the feed used the generic res_high_po, which the
        generator does not draw, and the review's fixed-width models gave +11% on the buffer's

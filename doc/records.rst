@@ -187,8 +187,8 @@ Model sweep
 ``make model-sweep`` runs the model at all 32 codes with each corner's fit from the last sign-off
 run, beside that run's transistor sweep (``python3 -m dublo.records sweep``, written to
 ``doc/records/model_sweep.csv`` and ``model_sweep_summary.csv``). The figures below are from the CI
-run of commit 8c62383 on the six extracted blocks, whose model bench made the fits. CI makes this
-record again before it builds the datasheet.
+run of commit 870075e on the extracted macro, whose model bench made the fits. CI makes this record
+again before it builds the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -202,54 +202,55 @@ record again before it builds the datasheet.
      - Crossing code
    * - tt
      - transistors
-     - 2.5278 GHz
-     - 2.3000 GHz
-     - 0.412%
-     - 0.215%
-     - 9.87
+     - 2.5273 GHz
+     - 2.3004 GHz
+     - 0.417%
+     - 0.220%
+     - 9.86
    * - tt
      - model
-     - 2.5383 GHz
-     - 2.3054 GHz
-     - 0.424%
-     - 0.208%
+     - 2.5377 GHz
+     - 2.3057 GHz
+     - 0.429%
+     - 0.213%
      - 10.71
    * - ss_cold
      - transistors
-     - 2.5374 GHz
-     - 2.2478 GHz
-     - 0.529%
-     - 0.268%
-     - 8.25
+     - 2.5368 GHz
+     - 2.2482 GHz
+     - 0.534%
+     - 0.274%
+     - 8.23
    * - ss_cold
      - model
-     - 2.5368 GHz
-     - 2.2529 GHz
-     - 0.522%
-     - 0.261%
-     - 8.33
+     - 2.5362 GHz
+     - 2.2533 GHz
+     - 0.523%
+     - 0.267%
+     - 8.32
    * - ff_hot
      - transistors
-     - 2.5224 GHz
-     - 2.3505 GHz
-     - 0.315%
-     - 0.162%
+     - 2.5218 GHz
+     - 2.3509 GHz
+     - 0.321%
+     - 0.165%
      - 12.95
    * - ff_hot
      - model
-     - 2.5377 GHz
-     - 2.3494 GHz
-     - 0.346%
-     - 0.163%
-     - 14.03
+     - 2.5368 GHz
+     - 2.3495 GHz
+     - 0.351%
+     - 0.168%
+     - 13.98
 
-Over all 32 codes the model's largest difference from the transistors is 0.42% at tt, 0.23% at
-ss_cold and 0.61% at ff_hot, each at an end of the range (code 0 at tt and ff_hot, code 31 at
-ss_cold). On the core alone drawn (CI run of 4c4c979) it was 0.47%, 0.22% and 0.785%. The pair's
-large-signal capacitance is taken at code 16 for every code, and the swing and the off switches'
-junctions change with the code, so the error slopes across the range. The model's crossing code
-lies 0.1 to 1.1 codes above the transistors' and its steps within 0.03% of theirs, so it serves for
-the trim but not for a code table.
+Over all 32 codes the model's largest difference from the transistors is 0.41% at tt, 0.23% at
+ss_cold and 0.60% at ff_hot, each at an end of the range (code 0 at tt and ff_hot, code 31 at
+ss_cold). On six extracted blocks (CI run of 8c62383) it was 0.42%, 0.23% and 0.61%, and on the
+core alone drawn (CI run of 4c4c979) 0.47%, 0.22% and 0.785%. The pair's large-signal capacitance
+is taken at code 16 for every code, and the swing and the off switches' junctions change with the
+code, so the error slopes across the range. The model's crossing code lies 0.1 to 1.1 codes above
+the transistors' and its steps within 0.03% of theirs, so it serves for the trim but not for a code
+table.
 
 Trim yield on the model
 -----------------------
@@ -476,6 +477,11 @@ to the bottom edge, so each carries about four times the estimate; the buffer's 
 doubled for it (Design failures, Assembling the macro). The block configurations take these
 figures, rounded, from ``tb/routes.spice``.
 
+With the routes extracted, code 16 at tt runs at 2.3968 GHz (``typical`` in the CI run of
+870075e), against 2.397 GHz with the 8 fF estimates. The typical row's margin is 16.8 MHz (0.70%)
+above its 2.38 GHz limit, about 6.6 fF of differential tank capacitance, so the bank was not
+re-centred.
+
 Macro size
 ----------
 
@@ -559,11 +565,11 @@ The drift is -135.6 ppm/C over 0 to 70 C, as the review found on the landed tree
 code 13). A part trimmed once at 27 C leaves the specification's 0.5% near 58 C. The kit gives the
 MIM no temperature coefficient, so the drift is the pair's and the switches' capacitance.
 
-Planted faults on six extracted blocks
---------------------------------------
+Planted faults on the extracted macro
+-------------------------------------
 
-Each fault was planted by its configuration's run in the CI run of commit 8c62383, where every
-whole-circuit bench simulates the six extracted blocks.
+Each fault was planted by its configuration's run in the CI run of commit 870075e, where every
+whole-circuit bench simulates the extracted macro.
 
 .. list-table::
    :header-rows: 1
@@ -578,37 +584,45 @@ whole-circuit bench simulates the six extracted blocks.
      - caught
    * - ``off_bias_on_vddb``
      - ``dublo.toml``, ``stress``
-     - 2.286, 1.998 and 2.669 V
-     - caught, up to 0.72 V past 1.95 V
+     - 2.281, 1.994 and 2.662 V
+     - caught, up to 0.71 V past 1.95 V
    * - ``msb_switch_lsb_size``
      - ``dublo.toml``, ``model``
      - 0.19, 0.47 and 1.36%
      - caught, 0.36% past 1% at ff_hot
    * - ``msb_switch_quarter_width``
      - ``dublo.toml``, ``model``
-     - 0.49, 0.17 and 0.95%
+     - 0.50, 0.17 and 0.95%
      - missed, 0.05% short of 1% at ff_hot (listed in ``signoff/pending``)
+   * - ``trim_pins_crossed``
+     - ``macro.toml``, LVS
+     - TRIM3 drives bit 4 and TRIM4 bit 3 in the layout
+     - caught
    * - ``msb_plate``
      - ``core.toml``, LVS
      - one MIM unit's top plate on TN in the layout
      - caught
    * - ``div2_slave_same_phase``
-     - ``div2.toml``, ``div2_ratio`` through ``make rows-div2``
-     - 0.990 at tt, where the stand-in stops (1.003 and 0.999 at ss_cold and ff_hot in a run of
-       the patched copy while drawing)
+     - ``div2.toml``, ``div2_ratio``
+     - 0.990, 1.003 and 0.999
      - caught, 1.0 below 1.99
 
-With both latches on one phase the divide-by-2 stops dividing: the output follows the clock at
-about its own rate with 0.10 to 0.15 V of swing, so the ratio falls to about 1 at every corner.
-The model's figure of the design as built was 0.42, 0.23 and 0.60% in the same run.
+On six extracted blocks (the CI run of 8c62383) the same faults landed within 0.01 V and 0.01% of
+these figures. ``div2_slave_same_phase`` is judged by ``signoff run`` itself now that the locked
+row gives its reason. With both latches on one phase the divide-by-2 stops dividing: the output
+follows the clock at about its own rate with 0.10 to 0.15 V of swing, so the ratio falls to about 1
+at every corner. The model's figure of the design as built was 0.41, 0.22 and 0.60% in the same
+run.
 
 CI time
 -------
 
-The CI run of 8c62383 took 34.7 min on 8 cores. ``make pex`` starts ``signoff run
-signoff/dublo.toml`` on 8 cores and runs the six block configurations and the dividers' rows beside
-it on 2, which were done after about 11 minutes. The macro's run spent 1472 s on its rows and 581 s
-on its four planted faults, which run side by side. Its runs, from the run folders' times:
+The CI run of 870075e took 36.2 min on 8 cores (``.ci/run`` on a clean clone with an empty HOME).
+``make pex`` starts ``signoff run signoff/dublo.toml`` on 8 cores and runs the macro's own
+configuration and the six block configurations beside it on 2, whose checks took about 12 minutes
+in all: the macro's three start-up runs took 212 s and the core's 175 s. The run of
+``signoff/dublo.toml`` spent 1536 s on its rows and 609 s on its four planted faults, which run side
+by side. Its runs, from the run folders' times:
 
 .. list-table::
    :header-rows: 1
@@ -619,43 +633,47 @@ on its four planted faults, which run side by side. Its runs, from the run folde
      - Longest run
    * - startup (startup, amplitude, start_margin)
      - 28
-     - 58.9 min
-     - 2.9 min
+     - 52.9 min
+     - 3.2 min
    * - sweep
      - 3
-     - 39.1 min
-     - 13.3 min
+     - 43.8 min
+     - 14.6 min
    * - trim
      - 3
-     - 22.9 min
-     - 9.0 min
+     - 26.9 min
+     - 10.5 min
    * - chain (divider, divider_mismatch)
      - 27
-     - 17.6 min
-     - 0.7 min
+     - 18.5 min
+     - 0.8 min
    * - model
      - 3
-     - 14.6 min
-     - 5.1 min
+     - 16.1 min
+     - 5.5 min
    * - stress
      - 3
-     - 8.9 min
-     - 3.0 min
+     - 9.4 min
+     - 3.1 min
    * - restart
      - 3
-     - 8.2 min
-     - 2.8 min
+     - 8.6 min
+     - 2.9 min
    * - the other seven benches
      - 15
-     - 23.3 min
-     - 3.3 min
+     - 25.5 min
+     - 4.2 min
 
-The working run before the last changes took 52 min (``make check`` in the working tree, with other
-runs sharing the machine, start-up runs of 120 ns,
-the chain from the ramp in its first form, and the model's drive at 1 ps). Three changes brought
-it down. The start-up bench runs 80 ns, where the worst start of 25 ns has long settled (t90 and
-amplitude at ss_cold, 0.6 V moved by 0 and 0.14% against 120 ns), and the start-margin row asks for
-160 ns. The chain bench starts from the operating point with the short kick, as the sweep does. The
-model's drive runs at a 2 ps step, which moved the model row by under 0.01% at tt and ff_hot. The
-longest single runs are the sweep of one corner (13.3 min) and the trim at ff_hot (9.0 min).
+The rows took 202 CPU-min against 193 on six extracted blocks (the CI run of 8c62383, 34.7 min in
+all). A whole-macro extraction is no slower to simulate than six block extractions, and the macro's
+own configuration adds under 4 minutes on its two cores, all of it beside the longest run. The
+longest single runs are still the sweep of one corner (14.6 min) and the trim at ff_hot (10.5 min),
+so the time is bound by those two and by the startup bench's 28 runs.
 
+On six extracted blocks the CI run of 8c62383 took 34.7 min, 1472 s of rows and 581 s of faults.
+Before the cuts of that package, a working run took 52 min: the start-up bench ran 120 ns, the
+chain ran from the ramp and the model's drive at 1 ps. The start-up bench now runs 80 ns, where the
+worst start of 25 ns has long settled (t90 and amplitude at ss_cold, 0.6 V moved by 0 and 0.14%
+against 120 ns), and the start-margin row asks for 160 ns. The chain bench starts from the
+operating point with the short kick, as the sweep does. The model's drive runs at a 2 ps step, which
+moved the model row by under 0.01% at tt and ff_hot.

@@ -254,9 +254,15 @@ def status_word(text, name):
 NETLISTS = {"configured": "the extracted macro", "layout": "the extracted macro", "schematic": "schematic"}
 
 
+# The benches of the macro's configuration that simulate one block alone
+BLOCK_BENCHES = {"buffer": "dublo_buffer"}
+
+
 def netlist_words(config, bench, netlist):
     if bench == "model":
         return "model against the extracted macro"
+    if config == "dublo" and bench in BLOCK_BENCHES and netlist != "schematic":
+        return f"extracted {BLOCK_BENCHES[bench]} alone"
     if config not in ("dublo", "macro"):
         return f"extracted {CONFIGS[config]}, other blocks schematic"
     if netlist not in NETLISTS:

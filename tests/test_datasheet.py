@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from dublo.datasheet import (PINS, DatasheetError, outline, pin_edges, read_lef, read_table, read_values, status_word,
-                             summarize)
+from dublo.datasheet import (PINS, DatasheetError, netlist_words, outline, pin_edges, read_lef, read_table, read_values,
+                             status_word, summarize)
 
 CASES = Path(__file__).parent / "cases"
 GOOD = CASES / "datasheet_values.csv"
@@ -112,3 +112,9 @@ def test_a_garbled_lef_fails(tmp_path, old, new, message):
 def test_a_missing_lef_fails(tmp_path):
     with pytest.raises(DatasheetError, match="no file"):
         read_lef(tmp_path / "dublo.lef")
+
+
+def test_netlist_words_name_the_block_of_a_block_bench():
+    assert netlist_words("dublo", "buffer", "configured") == "extracted dublo_buffer alone"
+    assert netlist_words("dublo", "typ", "configured") == "the extracted macro"
+    assert netlist_words("trim", "carry", "layout") == "extracted dublo_trim, other blocks schematic"

@@ -5,86 +5,131 @@ harvester rail.
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 8c62383 (2026-12-25,
-34.7 min wall on 8 cores), unless the row says otherwise. In that run every whole-circuit bench
-simulates all six blocks from their extracted netlists (capacitance only), and each drawn block's
-own row simulates that block extracted with the other blocks as schematics. The corners are tt
-(27 C, VDDC 0.7 V, VDDB 1.8 V), ss_cold (0 C, 0.6 V, 1.62 V, resistors and capacitors high) and
-ff_hot (70 C, 0.9 V, 1.98 V, resistors and capacitors low).
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 870075e (2026-12-26,
+36.2 min wall on 8 cores), unless the row says otherwise. In that run every whole-circuit bench
+simulates the assembled macro, extracted whole with its routes (capacitance only), and each drawn
+block's own row simulates that block extracted with the other blocks as schematics and the route
+estimates of `tb/routes.spice`. The corners are tt (27 C, VDDC 0.7 V, VDDB 1.8 V), ss_cold (0 C,
+0.6 V, 1.62 V, resistors and capacitors high) and ff_hot (70 C, 0.9 V, 1.98 V, resistors and
+capacitors low).
 
 | Row | Limit | Worst | Where | Range over corners | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Start-up t90 at 0.6 V, code 31, 8 mismatch samples | at most 50 ns | 25.1 ns | ss_cold, sample 5 | 13.6 to 25.1 ns | six extracted blocks | met |
-| Amplitude at 0.6 V, code 31 | at least 0.4 V | 0.975 V | ss_cold | 0.975 to 1.076 V | six extracted blocks | met |
-| Frequency at code 16, tt | 2.38 to 2.50 GHz | 2.397 GHz | tt | | six extracted blocks | met |
-| Error after trim | within 0.5% | -0.075% | tt | -0.075% to 0.068% | six extracted blocks | met |
-| Untrimmed error at code 16 (reported) | | | | -2.98% to -0.63% | six extracted blocks | stretch |
-| Largest trim step | at most 0.6% | 0.529% | ss_cold | 0.315% to 0.529% | six extracted blocks | met |
-| Smallest trim step | at least 0.05% | 0.162% | ff_hot | 0.162% to 0.268% | six extracted blocks | met |
-| Crossing code of 2.44 GHz | 1 to 30 | 8.25 | ss_cold | 8.25 to 12.95 | six extracted blocks | met |
-| Pushing, 0.6 to 0.9 V, tt | at most 200 MHz/V | 20.2 MHz/V | tt | | six extracted blocks | met |
-| Tank cycles per F8 cycle, code 0 | 7.99 to 8.01 | 8.0000 | | 8.0000 | six extracted blocks | met |
-| Core power, tt | at most 1.4 mW | 1.306 mW | tt | | six extracted blocks | met |
-| Total power, tt | at most 7.5 mW | 4.164 mW | tt | | six extracted blocks | met |
-| Buffer loop phase margin | at least 45 deg | 63.8 deg | ss_cold | 63.8 to 87.3 deg | six extracted blocks | met |
-| Buffer bias settling after the VDDB ramp | at most 100 ns | 2.4 ns | ss_cold | 0 to 2.4 ns | six extracted blocks | met |
-| Phase noise at 1 MHz, Leeson estimate | at most -105 dBc/Hz | -124.6 dBc/Hz | ss_cold | -128.4 to -124.6 dBc/Hz | six extracted blocks | stretch, met |
-| Oscillation at 0.5 V after a sag from 0.7 V, tt, code 31 | at least 0.1 V | 0.821 V | tt | | six extracted blocks | stretch, met |
-| Model against transistors, codes 0, 16 and 31 | at most 1% | 0.60% | ff_hot | 0.23% to 0.60% | model against six extracted blocks | met |
-| Drawn core alone, start-up t90 at 0.6 V (`signoff/core.toml`) | at most 50 ns | 24.1 ns | ss_cold | 13.6 to 24.1 ns | extracted core | met |
-| Drawn buffer alone, phase margin (`signoff/buffer.toml`) | at least 45 deg | 63.8 deg | ss_cold | 63.8 to 87.3 deg | extracted buffer | met |
-| Drawn divide-by-2 alone at 2.6 GHz (`make rows-div2`) | 1.99 to 2.01 | 1.99998 | tt, ff_hot | 1.99998 to 2.00000 | extracted divide-by-2 | met, stand-in |
-| Drawn divide-by-4 alone at 1.3 GHz (`make rows-div4`) | 3.99 to 4.01 | 4.0000 | | 4.0000 | extracted divide-by-4 | met, stand-in |
-| Core power through the drawn feed, tt (`signoff/feed.toml`) | at most 1.4 mW | 1.233 mW | tt | | extracted feed | met |
-| Step from code 15 to 16 through the drawn drivers (`signoff/trim.toml`) | 0.05 to 0.6% | 0.310% | ss_cold | 0.175% to 0.310% | extracted trim drivers | met |
+| Start-up t90 at 0.6 V, code 31, 8 mismatch samples | at most 50 ns | 25.1 ns | ss_cold, sample 3 | 13.6 to 25.1 ns | extracted macro | met |
+| Amplitude at 0.6 V, code 31 | at least 0.4 V | 0.975 V | ss_cold | 0.975 to 1.077 V | extracted macro | met |
+| Frequency at code 16, tt | 2.38 to 2.50 GHz | 2.397 GHz | tt | | extracted macro | met |
+| Error after trim | within 0.5% | -0.077% | tt | -0.077% to 0.058% | extracted macro | met |
+| Untrimmed error at code 16 (reported) | | | | -2.98% to -0.63% | extracted macro | stretch |
+| Largest trim step | at most 0.6% | 0.534% | ss_cold | 0.321% to 0.534% | extracted macro | met |
+| Smallest trim step | at least 0.05% | 0.165% | ff_hot | 0.165% to 0.274% | extracted macro | met |
+| Crossing code of 2.44 GHz | 1 to 30 | 8.23 | ss_cold | 8.23 to 12.95 | extracted macro | met |
+| Pushing, 0.6 to 0.9 V, tt | at most 200 MHz/V | 19.2 MHz/V | tt | | extracted macro | met |
+| Tank cycles per F8 cycle, code 0 | 7.99 to 8.01 | 8.0000 | | 8.0000 | extracted macro | met |
+| Core power, tt | at most 1.4 mW | 1.306 mW | tt | | extracted macro | met |
+| Total power, tt | at most 7.5 mW | 5.269 mW | tt | | extracted macro | met |
+| Buffer loop phase margin | at least 45 deg | 65.2 deg | ss_cold | 65.2 to 87.2 deg | extracted buffer alone | met |
+| Buffer bias settling after the VDDB ramp | at most 100 ns | 2.4 ns | ss_cold | 0 to 2.4 ns | extracted buffer alone | met |
+| Phase noise at 1 MHz, Leeson estimate | at most -105 dBc/Hz | -124.6 dBc/Hz | ss_cold | -128.4 to -124.6 dBc/Hz | extracted macro | stretch, met |
+| Oscillation at 0.5 V after a sag from 0.7 V, tt, code 31 | at least 0.1 V | 0.821 V | tt | | extracted macro | stretch, met |
+| Model against transistors, codes 0, 16 and 31 | at most 1% | 0.60% | ff_hot | 0.22% to 0.60% | model against the extracted macro | met |
+| Start-up of the assembled macro at 0.6 V, code 31 (`signoff/macro.toml`) | at most 50 ns | 24.7 ns | ss_cold | 13.6 to 24.7 ns | extracted macro | met |
+| Drawn core alone, start-up t90 at 0.6 V (`signoff/core.toml`) | at most 50 ns | 24.2 ns | ss_cold | 13.6 to 24.2 ns | extracted core | met |
+| Drawn buffer alone, phase margin (`signoff/buffer.toml`) | at least 45 deg | 65.2 deg | ss_cold | 65.2 to 87.2 deg | extracted buffer | met |
+| Drawn divide-by-2 alone at 2.6 GHz (`signoff/div2.toml`) | 1.99 to 2.01 | 2.0000 | | 2.0000 | extracted divide-by-2 | met |
+| Drawn divide-by-4 alone at 1.3 GHz (`signoff/div4.toml`) | 3.99 to 4.01 | 4.0000 | | 4.0000 | extracted divide-by-4 | met |
+| Core power through the drawn feed, tt (`signoff/feed.toml`) | at most 1.4 mW | 1.232 mW | tt | | extracted feed | met |
+| Step from code 15 to 16 through the drawn drivers (`signoff/trim.toml`) | 0.05 to 0.6% | 0.309% | ss_cold | 0.176% to 0.309% | extracted trim drivers | met |
 
-The project's own rows:
+The project's own rows, on the extracted macro:
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
 | Start margin, t90 at 0.57 V, ss_cold | at most 50 ns | 73.6 ns | ss_cold | | unmet, pending |
 | Start with VDDB absent (code 0), 0.6 V | at most 50 ns | 18.8 ns | ss_cold | 13.0 to 18.8 ns | met |
-| Smallest amplitude after VDDB at 40 ns and code 31 at 60 ns | at least 0.4 V | 0.883 V | ss_cold | 0.883 to 1.058 V | met |
-| Tank cycles per F8 cycle after that sequence | 7.99 to 8.01 | 7.9974 | ss_cold | 7.9974 to 8.0000 | met |
+| Smallest amplitude after VDDB at 40 ns and code 31 at 60 ns | at least 0.4 V | 0.882 V | ss_cold | 0.882 to 1.060 V | met |
+| Tank cycles per F8 cycle after that sequence | 7.99 to 8.01 | 7.9980 | ss_cold | 7.9980 to 8.0000 | met |
 | Restart t90 after a burst ends and VDDC falls | at most 50 ns | 18.8 ns | ss_cold | 13.0 to 18.8 ns | met |
-| Highest switch gate from the restart on | at most 0.3 V | 0.166 V | ss_cold | 0.057 to 0.166 V | met |
-| Peak device voltage, codes 0 and 31, each corner's VDDC | at most 1.95 V | 1.834 V | ff_hot | 1.062 to 1.834 V | met |
-| On-switch gate to channel, code 31 | at most 1.98 V | 1.738 V | ff_hot | 1.502 to 1.738 V | met |
-| Tank cycles per F8 cycle, 8 mismatch samples, code 0 | 7.99 to 8.01 | 8.0002 | ss_cold | 7.9999 to 8.0002 | met |
+| Highest switch gate from the restart on | at most 0.3 V | 0.167 V | ss_cold | 0.059 to 0.167 V | met |
+| Peak device voltage, codes 0 and 31, each corner's VDDC | at most 1.95 V | 1.835 V | ff_hot | 1.062 to 1.835 V | met |
+| On-switch gate to channel, code 31 | at most 1.98 V | 1.731 V | ff_hot | 1.498 to 1.731 V | met |
+| Tank cycles per F8 cycle, 8 mismatch samples, code 0 | 7.99 to 8.01 | 8.0005 | ss_cold | 8.0000 to 8.0005 | met |
 
 Records outside CI (the Recorded runs note):
 
 | Record | Result | Run |
 |---|---|---|
-| Temperature drift of a part trimmed at tt, 27 C (code 10) | -135.8 ppm/C; +0.30% at 0 C, -0.65% at 70 C | `make drift` on the six extracted blocks, the circuit of 8c62383 |
-| 32-code sweep, model beside transistors | largest difference 0.42%, 0.23% and 0.61% (tt, ss_cold, ff_hot) | `make model-sweep` on the CI run above |
-| Trim yield, 1000 model parts a corner | 100% within 0.5% at each corner, every part on one code (11, 8 and 14), worst -0.107%, +0.174% and +0.019% | `make model-fits`, `make trim-yield` on the six extracted blocks, the circuit of 8c62383 |
-| Crossings of the ranges, every block's shortest bench | every row held at the four crossings | `make crossings` on the six extracted blocks, the circuit of 8c62383 |
+| Routes of the macro | TP 7.30 fF, TN 7.36 fF (0.06 fF apart), CT 33.8 fF, each carrier 42 fF | `make routes` on the layout of a710b47 |
+| Supply drop, pins to the blocks' rails | at most 3.6 mV on VSS, 4.0 mV on VDDB and 1.5 mV on VDDC over the corners | computed from the drawn straps and the kit's resistances |
+| Temperature drift of a part trimmed at tt, 27 C (code 10) | -135.6 ppm/C; +0.30% at 0 C, -0.65% at 70 C | `make drift` on the extracted macro, the circuit of a710b47 |
+| Crossings of the ranges, every block's shortest bench | every row held at the four crossings | `make crossings` on the extracted macro and blocks, the circuit of a710b47 |
+| 32-code sweep, model beside transistors | largest difference 0.41%, 0.23% and 0.60% (tt, ss_cold, ff_hot) | `make model-sweep` on the CI run above |
+| Trim yield, 1000 model parts a corner | 100% within 0.5% at each corner, every part on one code (11, 8 and 14) | `make model-fits`, `make trim-yield` on the six extracted blocks, the circuit of 8c62383 |
 
-The verdicts of that run are SIGNOFF PASS on `signoff/core.toml`, `signoff/buffer.toml`,
-`signoff/feed.toml` and `signoff/trim.toml` (each with no DRC error in KLayout's deck or Magic's
-full rules and a matched LVS), SIGNOFF OPEN on `signoff/div2.toml` and `signoff/div4.toml`, and
-SIGNOFF OPEN on `signoff/dublo.toml`. Four items stay open in `signoff/pending`:
+The verdicts of that run are SIGNOFF PASS on `signoff/macro.toml` (the assembled macro: no DRC
+error in KLayout's deck or Magic's full rules, a matched LVS, the LEF check passed and
+`lef/dublo.lef` equal to the built one), on `signoff/core.toml`, `buffer.toml`, `div2.toml`,
+`div4.toml`, `feed.toml` and `trim.toml` (each with a clean DRC and a matched LVS), and SIGNOFF
+OPEN on `signoff/dublo.toml`. Two items stay open in `signoff/pending`:
 
-- `start_margin` is unmet after three recorded attempts (73.6 ns at 0.57 V on the six extracted
-  blocks). The core power limit at tt bounds the feed resistor and the tank capacitance bounds the
+- `start_margin` is unmet after three recorded attempts (73.6 ns at 0.57 V on the extracted
+  macro). The core power limit at tt bounds the feed resistor and the tank capacitance bounds the
   pair, while the binding start at 0.6 V is met at every corner with mismatch.
-- `div2_ratio` and `div4_ratio` cannot be judged by `signoff run`, which refuses a row whose deck
-  never uses VDDC unless the row gives a reason, and the locked rows give none (the dividers run on
-  VDDB alone). `make rows-div2` and `make rows-div4` run the same rows on the extracted blocks one
-  corner at a time, and CI fails if either misses.
 - The model's first planted fault, `msb_switch_quarter_width`, reaches only 0.95% at ff_hot on the
-  six extracted blocks against the 1% it must pass, and stays in as a listed miss. The fault
+  extracted macro against the 1% it must pass, and stays in as a listed miss. The fault
   `msb_switch_lsb_size` (the MSB switch at the LSB's size) moves the model row to 1.36% at ff_hot
   and is caught.
 
 Every other planted fault was caught in the same run: `own_drain_coupling` (the core stops
-oscillating), `off_bias_on_vddb` (2.67 V of device stress at ff_hot against 1.95 V), `msb_plate`
-(LVS of the core) and `div2_slave_same_phase` (a ratio of 0.99 at tt against 1.99). The drawn gate
-resistance of the pair (3.7 ohm a device) is in no netlist (Recorded runs, Gate resistance). The
-phase-noise figure is an estimate from `.noise` at the operating point, not a periodic noise
-analysis. The datasheet (`doc/datasheet.md`, `make datasheet`) gives every row with its minimum,
-typical and maximum, the pins, the power-up sequence, the drift and the curves, from the same run.
+oscillating), `off_bias_on_vddb` (2.66 V of device stress at ff_hot against 1.95 V), `msb_plate`
+(LVS of the core), `trim_pins_crossed` (LVS of the macro) and `div2_slave_same_phase` (a ratio of
+0.99 at tt against 1.99). The drawn gate resistance of the pair (3.7 ohm a device) is in no netlist
+(Recorded runs, Gate resistance). The phase-noise figure is an estimate from `.noise` at the
+operating point, not a periodic noise analysis. The datasheet (`doc/datasheet.md`, `make
+datasheet`) gives every row with its minimum, typical and maximum, the pins with their positions,
+the power-up sequence, the drift and the curves, from the same run.
+
+## The macro
+
+![dublo](doc/dublo_layout.png)
+
+The macro is 117.84 um wide and 270.17 um high (0.0318 mm2), drawn by `layout/dublo.tcl` from the
+six block layouts. The coil edge is the top: TP, CT and TN on metal 5, the core centred under them
+and a tank buffer on each side, mirrored about the core's centre line, each fed straight from its
+tank spine. Below the core sit the trim drivers, upside down so that one metal 2 track a gate and a
+channel line joins them to the core, then the feed, whose top plate takes CT on an 8 um metal 5
+strap down the centre line, and the divider row: the divide-by-2 on the centre line, fed by CLKP
+and CLKN of one length and layer, with the converter and the divide-by-4 towards F8. The
+transmitter's edge is the bottom, where the carriers, F8 and the supplies are pinned. VSS and VDDB
+run on metal 5 straps down both sides and VDDC on a metal 4 strap across the macro, sized for under
+5 mV of drop.
+
+| Pin | Direction | Edge | Layer | Centre along the edge (um from the lower-left corner) | Level |
+|---|---|---|---|---|---|
+| TP | analog | top | met5 | 32.21 | the coil's end |
+| CT | analog | top | met5 | 58.92 | the coil's centre tap |
+| TN | analog | top | met5 | 85.63 | the coil's other end |
+| TRIM0 to TRIM4 | input, static | left | met2 | 157.96 to 154.76, 0.8 apart | 0 or VDDB; TRIM4 is the MSB |
+| CLKP | output | bottom | met3 | 0.55 | 0 to VDDB carrier, in phase with TP |
+| CLKN | output | bottom | met3 | 117.29 | 0 to VDDB carrier, in phase with TN |
+| F8 | output | bottom | met3 | 108.39 | 0 to VDDB at f/8 |
+| VDDC | supply | left and right | met4 | 151.56 on both | 0.6 to 0.9 V core rail |
+| VDDB | supply | bottom | met5 | 11.90 | 1.62 to 1.98 V buffer and divider rail |
+| VSS | ground | bottom | met5 | 4.15 | |
+
+VDDC comes up first. With VDDB absent every trim switch is off (code 0) and the core starts on its
+own, then VDDB and the code can be applied while the core runs. When VDDB falls at the end of a
+burst, a keeper per bit pulls the switch gates to VSS.
+
+A chip team takes these views:
+
+| View | File | Made by |
+|---|---|---|
+| Layout | `build/layout/dublo.gds` | `make layout` |
+| Abstract | `lef/dublo.lef` | Magic's `lef write` in `make layout`, copied by `make lef`, held equal by `signoff/macro.toml` |
+| Schematic for LVS | `src/dublo.spice` with `cells/*.spice` | hand-written |
+| Extracted netlist | `build/extracted/dublo.spice` | `signoff extract signoff/macro.toml dublo` |
+| Behavioural model | `model/dublo.va` | hand-written, fitted by `make model` |
+| Datasheet | `doc/datasheet.md` | `make datasheet` |
 
 ## Design
 
@@ -93,8 +138,8 @@ rail (VDDC) before any regulator is up, and gives the carrier of a duty-cycled 2
 on a battery-less tag. A tail-less cross-coupled nfet_01v8_lvt pair is fed through the centre tap of
 a lumped 9 nH coil (Q = 10, off the macro). A 5-bit MIM bank trims the frequency, and buffers, a CML
 divide-by-2 and a TSPC divide-by-4 on the regulated rail (VDDB) give the carrier and an f/8 test
-output. Each of the six blocks is drawn by a short Magic script of its own, and every
-whole-circuit bench runs on the six extracted netlists.
+output. Each of the six blocks is drawn by a short Magic script of its own, `layout/dublo.tcl`
+assembles them, and every whole-circuit bench runs on the whole extracted macro.
 
 ```
  VDDC 0.6 to 0.9 V
@@ -128,10 +173,11 @@ matching it needs, and signed off alone in its own configuration (the CI run abo
 |---|---|---|---|---|
 | dublo_core | 70.6 x 82.8 um | 5885 um2 | 401 fF | `signoff/core.toml`, PASS |
 | dublo_feed | 68.9 x 104.5 um | 7246 um2 | 509 fF | `signoff/feed.toml`, PASS |
-| dublo_buffer | 18.8 x 30.5 um | 576 um2 | 32 fF | `signoff/buffer.toml`, PASS |
-| dublo_div2 | 19.7 x 42.9 um | 863 um2 | 89 fF | `signoff/div2.toml`, OPEN (tool row) |
-| dublo_div4 | 16.6 x 8.9 um | 150 um2 | 28 fF | `signoff/div4.toml`, OPEN (tool row) |
+| dublo_buffer | 21.0 x 30.9 um | 652 um2 | 39 fF | `signoff/buffer.toml`, PASS |
+| dublo_div2 | 19.7 x 42.9 um | 863 um2 | 89 fF | `signoff/div2.toml`, PASS |
+| dublo_div4 | 16.6 x 8.9 um | 150 um2 | 28 fF | `signoff/div4.toml`, PASS |
 | dublo_trim | 37.9 x 11.8 um | 449 um2 | 56 fF | `signoff/trim.toml`, PASS |
+| dublo, the macro | 117.8 x 270.2 um | 31837 um2 | 1510 fF | `signoff/macro.toml`, PASS |
 
 - dublo_core: the pair (38 fingers of 5 um a device, L = 0.3 um) runs along the top with a dummy at
   each end, the TP-side MIM units sit on the left and the TN-side units mirror them on the right,
@@ -140,7 +186,8 @@ matching it needs, and signed off alone in its own configuration (the CI run abo
   and via fields.
 - dublo_buffer: the coupling MIM with its top plate on the high-impedance gate node, the feedback
   resistor as eight legs below the first two stages, and the four inverters in a row, the gate node
-  kept short and away from the output and predriver.
+  kept short and away from the output and predriver. The predriver and output driver are sized for
+  the 69 fF that each carrier output sees in the assembled macro.
 - dublo_div2: master and slave latches drawn alike and mirrored about the centre line, all loads in
   one orientation, INP above and INN below the clock row, over a tail and bias block of four rows.
 - dublo_div4: both flops and the output inverter in one row of columns, with one channel track a
@@ -149,7 +196,7 @@ matching it needs, and signed off alone in its own configuration (the CI run abo
   pfet in its own n-well on VDDC), and the channel divider as five equal legs.
 
 The feed's wiring is almost all from CT to VSS around its MIM units, about 5% on top of the
-decoupling. `make picture` draws `doc/<block>_layout.png` from each GDS.
+decoupling. `make picture` draws `doc/<cell>_layout.png` from each GDS, the macro's among them.
 
 | | |
 |---|---|
@@ -157,28 +204,13 @@ decoupling. `make picture` draws `doc/<block>_layout.png` from each GDS.
 | ![dublo_buffer](doc/dublo_buffer_layout.png) | ![dublo_div2](doc/dublo_div2_layout.png) |
 | ![dublo_div4](doc/dublo_div4_layout.png) | ![dublo_trim](doc/dublo_trim_layout.png) |
 
-## Ports
-
-| Pin | Direction | Level |
-|---|---|---|
-| TP, TN, CT | analog | the coil's ends and centre tap |
-| TRIM0 to TRIM4 | input, static | 0 or VDDB; TRIM4 is the MSB |
-| CLKP, CLKN | output | 0 to VDDB carrier, in phase with TP and TN |
-| F8 | output | 0 to VDDB at f/8 |
-| VDDC | supply | 0.6 to 0.9 V core rail |
-| VDDB | supply | 1.62 to 1.98 V buffer and divider rail |
-| VSS | ground | |
-
-VDDC comes up first. With VDDB absent every trim switch is off (code 0) and the core starts on its
-own, then VDDB and the code can be applied while the core runs. When VDDB falls at the end of a
-burst, a keeper per bit pulls the switch gates to VSS.
-
 ## Getting started
 
 Two commands, from a clone on a machine with the tools below:
 
-- `make typ` draws the six blocks, then runs the whole circuit at tt, 27 C, VDDC = 0.7 V, code 16
-  on their extracted netlists, and prints the frequency, amplitude, centre-tap voltage and power.
+- `make typ` draws the six blocks and the macro, then runs the whole circuit at tt, 27 C,
+  VDDC = 0.7 V, code 16 on the extracted macro, and prints the frequency, amplitude, centre-tap
+  voltage and power.
 - `make test` makes a venv in `build/venv` with numpy, scipy and pytest, then runs the tests.
 
 ## Layout of the repository
@@ -186,12 +218,13 @@ Two commands, from a clone on a machine with the tools below:
 | Folder | Contents |
 |---|---|
 | `cells/` | the six leaf blocks, one hand-written SPICE subcircuit each |
-| `src/` | the top level `dublo.spice` and the coil fixture `coil.spice` |
-| `layout/` | one Magic script a block (`dublo_core.tcl` to `dublo_trim.tcl`) and `draw.tcl`, their few drawing helpers |
-| `tb/` | ngspice testbenches, `fixture.spice` around the whole macro, and the record configurations |
+| `src/` | the top level `dublo.spice`, the macro's schematic for LVS, and the coil fixture `coil.spice` |
+| `layout/` | one Magic script a block (`dublo_core.tcl` to `dublo_trim.tcl`), `dublo.tcl` that assembles them, and `draw.tcl`, their few drawing helpers |
+| `lef/` | `dublo.lef`, the macro's abstract as Magic writes it |
+| `tb/` | ngspice testbenches, `fixture.spice` around the whole macro, `routes.spice` with the route estimates of the block benches, and the record configurations |
 | `dublo/` | production trim, F8 period measurement, Leeson estimate, sweep cases, the model's fit and bench, the drift bench, the records, the datasheet generator |
 | `model/` | `dublo.va`, the Verilog-A model of the tank and pair |
-| `signoff/` | `dublo.toml` for the macro, one configuration a drawn block, the locked limits, and `pending` |
+| `signoff/` | `dublo.toml` for the benches of the macro, `macro.toml` for its layout and LEF, one configuration a drawn block, the locked limits, and `pending` |
 | `tests/` | pytest tests, `cases/` (inputs written here), `faults/` (planted bugs) |
 | `doc/` | datasheet, design review, design failures, recorded runs, the model note, the records (`records/`), the plots and the layout pictures |
 
@@ -201,10 +234,10 @@ The sign-off tool `signoff` is required and is not part of this repository, nor 
 netgen, KLayout, OpenVAF and gnuplot. Only a run whose last line is `SIGNOFF PASS` is signed off. While any row or
 part stands in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
-- Main job: `make check` runs the tests, compiles the model, draws the six blocks and runs
-  `signoff run signoff/dublo.toml` whole on their extractions, the model bench included. Beside it,
-  on two cores, it runs each drawn block's own configuration (DRC, LVS, extraction and the block's
-  row) and `make rows-div2 rows-div4`, which stand in for the dividers' rows (`signoff/pending`).
+- Main job: `make check` runs the tests, compiles the model, draws the six blocks and the macro,
+  and runs `signoff run signoff/dublo.toml` whole on the extracted macro, the model bench included.
+  Beside it, on two cores, it runs `signoff/macro.toml` (DRC, LVS, extraction, the LEF check and
+  the macro's row) and each drawn block's own configuration.
 - CI runs `.ci/run`, which installs numpy, scipy and pytest (and gnuplot where it is missing), runs
   `make check` and then `make datasheet` from that run, prints `signoff/pending` and fails on
   `SIGNOFF FAIL` or any failed step.
@@ -215,9 +248,10 @@ part stands in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 | `make start CORNER=ss TEMP=0 VDDC=0.6` | the start-up bench at one corner (tt, ss or ff) |
 | `make trim CORNER=ff TEMP=70` | the production trim on the simulated die, and the check of its code |
 | `make sweep`, `make cases` | the 32-code sweep at every corner, and the test cases written from it |
-| `make layout`, `make pex` | the six drawn blocks, and every sign-off run on them |
-| `make rows-div2`, `make rows-div4` | each divider's row on its extracted block, one corner a run |
-| `make picture` | `doc/<block>_layout.png` for every block, from its GDS |
+| `make layout`, `make pex` | the six drawn blocks and the macro with its LEF, and every sign-off run on them |
+| `make lef` | copies the macro's LEF from `build/layout` to `lef/dublo.lef` |
+| `make picture` | `doc/<cell>_layout.png` for every block and the macro, from its GDS |
+| `make routes` | the macro and each block extracted, and each route's capacitance into `doc/records/routes.csv` |
 | `make margin`, `make early-kick`, `make gate-res`, `make settle`, `make crossings` | the runs kept in the Recorded runs note |
 | `make osdi` | compiles `model/dublo.va` with OpenVAF |
 | `make model CORNER=ss TEMP=0` | the model's fit and its agreement with the transistors at one corner |
