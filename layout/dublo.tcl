@@ -15,10 +15,10 @@ set CLK_W     0.4      ;# carrier routes
 set DUMMY_W   2.4      ;# QN dummy MIM side, the drawn converter's input at 2.44 GHz
 
 # Sites in dublo_buffer's own coordinates that its metal leaves free
-set BUF_IN    -8.92             ;# input's metal 4 strip
-set BUF_VSS   {10.57 -2.82}     ;# VSS rail, clear of its metal 2
-set BUF_VDDB  {3.22 6.52}       ;# VDDB rail, clear of its metal 2
-set BUF_OUT   {7.5 2.05}        ;# output's top bar
+set BUF_IN    -8.92                       ;# input's metal 4 strip
+set BUF_OUT   {7.5 2.05}                  ;# output's top bar
+set BUF_VSS   {-2.82 4.97 7.47 10.0 11.15} ;# VSS rail: its height, then the gaps in its metal 2
+set BUF_VDDB  {6.52 0.0 1.72 2.35 4.09}   ;# VDDB rail, the same way
 
 # Channel tracks from the trim drivers (bottom) to the core (top). A driver's pin sits under the
 # core pin of G2 (G1's pin) and of S4 (G3's pin), so G1 and G3 take the lowest tracks.
@@ -178,12 +178,10 @@ foreach name $TRIM_PINS {
 # over the tank buffers and down to the bottom edge, where they are pinned. Every via field has
 # its own pitch per layer, denser than the blocks' default.
 set FINE {1 0.5 2 0.6 3 0.6 4 1.6}
-lassign $BUF_VSS XBS YBS0
-lassign $BUF_VDDB XBD YBD
 set VSS_IN [expr {$XBUF + 4.0}]
 set VDDB_IN [expr {$XBUF - 1.6}]
 set VDDB_OUT [expr {$XBUF + 2.4}]
-set XSV [expr {$XBUF + $XBS}]                ;# VSS stacks, inside the VSS strap
+set XSV [expr {$XBUF + 10.57}]               ;# VSS stacks, inside the VSS strap
 set XVDDB [expr {$XBUF + 0.4}]               ;# VDDB stacks, on the VDDB strap's centre
 foreach s {-1 1} {
     rect m5 [X [expr {$s * $VSS_IN}]] 0 [X [expr {$s * $HALF_W}]] $H
@@ -201,12 +199,10 @@ proc rail_field {x1 x2 y h} {
 # Tank buffers: fields on each rail where the buffer's metal 2 leaves room, joined on metal 4 under
 # their strap. Returns the two rails' heights.
 proc buffer_rails {s xb yb} {
-    lassign $::BUF_VSS xs ys
-    lassign $::BUF_VDDB xd yd
-    set ys [expr {$yb + $ys}]
-    set yd [expr {$yb + $yd}]
-    foreach {x1 x2} {4.97 7.47 10.0 11.15} {rail_field [expr {$s * ($xb + $x1)}] [expr {$s * ($xb + $x2)}] $ys 0.4}
-    foreach {x1 x2} {0.0 1.72 2.35 4.09} {rail_field [expr {$s * ($xb + $x1)}] [expr {$s * ($xb + $x2)}] $yd 0.4}
+    set ys [expr {$yb + [lindex $::BUF_VSS 0]}]
+    set yd [expr {$yb + [lindex $::BUF_VDDB 0]}]
+    foreach {x1 x2} [lrange $::BUF_VSS 1 end] {rail_field [expr {$s * ($xb + $x1)}] [expr {$s * ($xb + $x2)}] $ys 0.4}
+    foreach {x1 x2} [lrange $::BUF_VDDB 1 end] {rail_field [expr {$s * ($xb + $x1)}] [expr {$s * ($xb + $x2)}] $yd 0.4}
     rect m4 [X [expr {$s * ($xb + 4.97)}]] [expr {$ys - 0.6}] [X [expr {$s * ($xb + 11.15)}]] [expr {$ys + 0.6}]
     rect m4 [X [expr {$s * ($xb - 0.6)}]] [expr {$yd - 0.6}] [X [expr {$s * ($xb + 4.09)}]] [expr {$yd + 0.6}]
     return [list $ys $yd]
@@ -266,10 +262,10 @@ via 2 [X $XV] $YVT
 via 3 [X $XV] [expr {$YVS2 - 0.6}]
 
 # DIVIDER ROW
-# Carriers: each buffer output drops on metal 3 to the bottom edge, along the side edge. At the carrier track each
-# takes a metal 4 branch to a metal 3 drop just outside the divide-by-2's own lines, then a metal 4
-# jog of the same shape into its input bar; INP lies 4.8 um above INN, so CLKP jogs up and CLKN
-# down, and both branches keep one length and one layer.
+# Carriers: each buffer output drops on metal 3 along the side edge to the bottom edge. At the
+# carrier track each takes a metal 4 branch to a metal 3 drop just outside the divide-by-2's own
+# lines, then a metal 4 jog of the same shape into its input bar. INP lies 4.8 um above INN, so CLKP
+# jogs up and CLKN down, and both branches keep one length and one layer.
 set XOUT [expr {$XBUF + [lindex $BUF_OUT 0]}]
 set YOUT [expr {$YBUF + [lindex $BUF_OUT 1]}]
 set XCOL [expr {$HALF_W - 0.55}]            ;# carrier column, under the VSS strap's outer edge
