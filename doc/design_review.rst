@@ -260,9 +260,11 @@ W1, W2, W5, W6 and W8 bear on the start-boost mode, which is not built yet. Wher
      - serious
      - For this package: ``signoff/macro.toml`` runs beside the macro's benches on two cores, with
        three start-up runs and one LVS fault, and every whole-circuit run simulates the extracted
-       macro, whose start-up runs took 194 s against 202 s on six extracted blocks (three runs of
-       ``startup`` at tt, one after the other). The boost rows are not built.
-     - The CI time and its longest runs in Recorded runs (CI time).
+       macro. While drawing, ``signoff sim`` of ``startup`` at tt (three runs side by side) took
+       194 s on the extracted macro against 202 s on six extracted blocks. The boost rows are not
+       built.
+     - The CI run of 870075e took 36.2 min, its rows 202 CPU-min against 193 on six extracted
+       blocks (Recorded runs, CI time).
    * - W4
      - ``tb/stress.sp`` probes the bank nodes and the switch gates inside the core. Once the macro
        is the listed cell, a layout fault leaves only the top cell's labels to name nets, so the
