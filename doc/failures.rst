@@ -404,3 +404,10 @@ Assembling the macro
 - dublo_buffer, LVS: the wider predriver as two nfet fingers of 0.84 um shorted its output to VSS.
   With fingers that short, a source via's metal 2 reaches the drain line, which the script runs to
   the right of the last drain. The predriver's nfet is one finger of 1.68 um.
+- The phase-noise row gave no value on the extracted macro (``noise`` at tt): the post script took
+  the pair's devices by their place under the core instance, which the flat extraction no longer
+  has, and read the pair's noise as zero. It now takes the pair from the run's netlist as the
+  nfet_01v8_lvt devices gated by TP or TN, which gave -126.2 dBc/Hz at tt.
+- With only the macro listed in ``signoff/dublo.toml``, the buffer's own bench would have run the
+  deck's schematic buffer, with no error, because it instantiates no listed cell. The buffer is now
+  listed beside the macro, and that bench reads 13.4 fF of input at tt, the extracted figure.

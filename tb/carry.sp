@@ -8,12 +8,7 @@ dublo carry step from trim code 15 to code 16
 .include ../cells/dublo_div4.spice
 .param code=15 vddc_end={vdd}
 .include fixture.spice
-.include routes.spice
-
-* ROUTE ESTIMATES
-xtank tp tn ct 0 dublo_tank_routes
-xcarrier clkp clkn xdut.qp xdut.qn xdut.q2 0 dublo_carrier_routes
-xtrimw xdut.g0 xdut.g1 xdut.g2 xdut.g3 xdut.g4 xdut.s0 xdut.s1 xdut.s2 xdut.s3 xdut.s4 0 dublo_trim_routes
+.include fixture_routes.spice
 
 .control
 * FAST START, AS IN THE SWEEP

@@ -59,7 +59,7 @@ Records outside CI (the Recorded runs note):
 | Record | Result | Run |
 |---|---|---|
 | Routes of the macro | TP 7.30 fF, TN 7.36 fF (0.06 fF apart), CT 33.8 fF, each carrier 42 fF | `make routes` on the layout of a710b47 |
-| Supply drop, pins to the blocks' rails | at most 3.6 mV on VSS, 4.0 mV on VDDB and 1.5 mV on VDDC over the corners | computed from the drawn straps and the kit's resistances |
+| Supply drop, pins to the blocks' rails | at most 3.6 mV on VSS, 4.0 mV on VDDB and 1.5 mV on VDDC over the corners | computed by hand from the drawn straps of a710b47, the kit's resistances and the core and buffer currents of single-corner runs |
 | Temperature drift of a part trimmed at tt, 27 C (code 10) | -135.6 ppm/C; +0.30% at 0 C, -0.65% at 70 C | `make drift` on the extracted macro, the circuit of a710b47 |
 | Crossings of the ranges, every block's shortest bench | every row held at the four crossings | `make crossings` on the extracted macro and blocks, the circuit of a710b47 |
 | 32-code sweep, model beside transistors | largest difference 0.41%, 0.23% and 0.60% (tt, ss_cold, ff_hot) | `make model-sweep` on the CI run above |
@@ -92,8 +92,9 @@ the power-up sequence, the drift and the curves, from the same run.
 
 ![dublo](doc/dublo_layout.png)
 
-The macro is 117.84 um wide and 270.17 um high (0.0318 mm2), drawn by `layout/dublo.tcl` from the
-six block layouts. The coil edge is the top: TP, CT and TN on metal 5, the core centred under them
+The macro is 117.84 um wide and 270.17 um high (0.0318 mm2, `make layout` on the circuit of the CI
+run above), drawn by `layout/dublo.tcl` from the six block layouts. The pin positions below are
+read from `lef/dublo.lef` of that run. The coil edge is the top: TP, CT and TN on metal 5, the core centred under them
 and a tank buffer on each side, mirrored about the core's centre line, each fed straight from its
 tank spine. Below the core sit the trim drivers, upside down so that one metal 2 track a gate and a
 channel line joins them to the core, then the feed, whose top plate takes CT on an 8 um metal 5
@@ -167,7 +168,8 @@ assembles them, and every whole-circuit bench runs on the whole extracted macro.
 ```
 
 Each block is drawn by its own Magic script in `layout/` from the kit's device generators, with the
-matching it needs, and signed off alone in its own configuration (the CI run above).
+matching it needs, and signed off alone in its own configuration. The sizes are from `make layout`
+and the areas, wiring and verdicts from the CI run above.
 
 | Block | Drawn size | Area | Extracted wiring | Configuration |
 |---|---|---|---|---|
