@@ -89,6 +89,29 @@ netlist and runs the start-up and typical benches.
 The metal 3 gate tracks of the pair add about 1 ohm more, fed from one end, which these runs do
 not include.
 
+With the macro assembled, ``make gate-res`` puts the resistance into the extracted macro instead,
+on the circuit of commit 5e8a115. The extracted figures are ``macro_startup``, ``start_margin``
+and ``core_power`` of the CI run of 870075e.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Extracted macro
+     - Extracted macro with 3.7 ohm gate resistance
+   * - t90, ss_cold, 0.6 V
+     - 24.7 ns
+     - 26.4 ns
+   * - t90, ss_cold, 0.57 V
+     - 73.6 ns
+     - 121.5 ns
+   * - Core power, tt
+     - 1.306 mW
+     - 1.379 mW
+
+The target ends on SIGNOFF FAIL, since its configuration holds the start-margin row, which stays
+unmet. The binding start at 0.6 V and the core power hold with the gate resistance.
+
 Early kick
 ----------
 
