@@ -641,6 +641,9 @@ CI time
 -------
 
 The CI run of 870075e took 36.2 min on 8 cores (``.ci/run`` on a clean clone with an empty HOME).
+A second run on commit baa4569, after changes to documents, the datasheet's wording and the block
+benches' include of their route estimates, gave the same figures in every configuration's table
+and took 39.8 min.
 ``make pex`` starts ``signoff run signoff/dublo.toml`` on 8 cores and runs the macro's own
 configuration and the six block configurations beside it on 2, whose checks took about 12 minutes
 in all: the macro's three start-up runs took 212 s and the core's 175 s. The run of
