@@ -1,11 +1,24 @@
-.subckt dublo_core TP TN G0 G1 G2 G3 G4 S0 S1 S2 S3 S4 VSS
+.subckt dublo_core TP TN G0 G1 G2 G3 G4 S0 S1 S2 S3 S4 VDDC VDDB VSS
 
 * CROSS-COUPLED PAIR
-* The kit's FET models carry no gate resistance and the extraction is capacitance only, so no
+* The pair sits in a p-well of its own (BODY) inside a deep n-well whose ring is on VDDC. The
+* kit's FET models carry no gate resistance and the extraction is capacitance only, so no
 * netlist shows the drawn 3.7 ohm a device (38 fingers of 5 um, one 152 ohm poly contact at each
 * end, 48 ohm/sq poly). It is booked in the start margin by hand.
-XM1 TP TN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=190 l=0.3 nf=38 ad=27.55 as=29.0 pd=201 ps=212 ; widest pair that the tank capacitance allows once drawn, L with the most gm per farad at ss_cold
-XM2 TN TP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=190 l=0.3 nf=38 ad=27.55 as=29.0 pd=201 ps=212 ; 5 um fingers, narrower ones lose current to the narrow-width threshold
+XM1 TP TN VSS BODY sky130_fd_pr__nfet_01v8_lvt w=190 l=0.3 nf=38 ad=27.55 as=29.0 pd=201 ps=212 ; widest pair that the tank capacitance allows once drawn, L with the most gm per farad at ss_cold
+XM2 TN TP VSS BODY sky130_fd_pr__nfet_01v8_lvt w=190 l=0.3 nf=38 ad=27.55 as=29.0 pd=201 ps=212 ; 5 um fingers, narrower ones lose current to the narrow-width threshold
+
+* START BOOST
+* While VDDB is absent the pair's body is forward biased, which lowers its threshold for every
+* start. The source junctions pass only 63 pA at 0.3 V at ss_cold, so they do not set the level:
+* a divider from VDDC does, about 0.54 of the rail (0.27 to 0.32 V at ss_cold from 0.5 to 0.6 V),
+* and two diode-connected LVT clamps hold it near 0.32 V at ff_hot and 0.9 V, where the divider
+* alone would give 0.48 V. When VDDB is up XOFF empties BODY, and the core is the normal mode's.
+XRT VDDC BODY VSS sky130_fd_pr__res_high_po_0p35 l=132 ; six 22 um segments beside the left array, 2 to 5 uA over the corners
+XRB BODY VSS VSS sky130_fd_pr__res_high_po_0p35 l=154 ; seven 22 um segments beside the right array, ratio 0.54
+XCL BODY BODY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ; clamp, left of the pair: with XCR sinks the divider's excess at ff_hot near 0.32 V, and under 2% of its current at ss_cold
+XCR BODY BODY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ; clamp, right of the pair, the mirror of XCL
+XOFF BODY VDDB VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=10 ; tens of ohms once VDDB is up, so that BODY is a firm ground at the carrier's second harmonic: at w = 2 its wobble moved the normal mode's frequency by -0.43%, at w = 30 by -0.15%
 
 * TRIM BANK, BIT 0
 XB0P TP A0 dublo_core_mim1

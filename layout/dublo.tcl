@@ -51,6 +51,16 @@ proc bbox {def} {
     load $here
     return $b
 }
+# a label's centre, in the block's own coordinates
+proc label_at {def name} {
+    set here [cellname list self]
+    load $def
+    select top cell
+    findlabel $name
+    lassign [box values] x1 y1 x2 y2
+    load $here
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
 proc inst {def orient x y name} {
     place $def $orient $x $y
     identify $name
@@ -63,6 +73,8 @@ foreach block {dublo_core dublo_trim dublo_feed dublo_buffer dublo_div2 dublo_di
     gds read $OUT/$block.gds
     set BOX($block) [bbox $block]
 }
+# the core's start-boost supplies, its BODY bar and its bank lines
+foreach name {VDDC VDDB BODY A0 A1 A2 A3 A4 B0 B1 B2 B3 B4} {set CORE_PIN($name) [label_at dublo_core $name]}
 load dublo -silent
 proc x1 {b} {lindex $::BOX($b) 0}
 proc y1 {b} {lindex $::BOX($b) 1}
@@ -116,7 +128,7 @@ puts "DUBLO macro: [format %.2f $W] x [format %.2f $H] um, [format %.0f [expr {$
 # TANK PINS AND ROUTES
 # TP and TN leave the core's spines at its top, where a metal 4 pad takes a via field to the
 # metal 5 pin on the coil edge. Each spine also feeds its buffer's input strip straight across.
-set YPAD [expr {$YCORE + 7.75}]
+set YPAD [expr {$YCORE + [y2 dublo_core] - 0.13}]   ;# the spines' top
 foreach s {-1 1} name {TP TN} {
     set x [expr {$s * 26.71}]
     rect m4 [X [expr {$x - 1.5}]] [expr {$YPAD - 1.0}] [X [expr {$x + 1.5}]] [expr {$H - 0.8}]
@@ -261,6 +273,14 @@ vwire m3 [X $XV] [expr {$YVS2 - 0.6}] [expr {$YVT + 0.2}] 0.4
 via 2 [X $XV] $YVT
 via 3 [X $XV] [expr {$YVS2 - 0.6}]
 
+# The core's start-boost network: VDDC up from the strap to the core's bottom edge on metal 4, and
+# VDDB from the right-hand strap to the core's right edge on metal 4, below the tank buffer
+lassign $CORE_PIN(VDDC) xc yc
+vwire m4 [X $xc] [expr {$YVS2 - 0.6}] [expr {$YCORE + $yc}] 0.4
+lassign $CORE_PIN(VDDB) xb yb
+hwire m4 [expr {$YCORE + $yb}] [X $xb] [X $XVDDB] 0.4
+via 4 [X $XVDDB] [expr {$YCORE + $yb}]
+
 # DIVIDER ROW
 # Carriers: each buffer output drops on metal 3 along the side edge to the bottom edge. At the
 # carrier track each takes a metal 4 branch to a metal 3 drop just outside the divide-by-2's own
@@ -323,15 +343,21 @@ vwire m3 [X $XF8] 0 [expr {$YDIV4 - 4.0}] 0.37
 pin F8 m3 [X [expr {$XF8 - 0.185}]] 0 [X [expr {$XF8 + 0.185}]] 1.0 output signal
 
 # PROBED NETS
-# Benches probe the bank nodes and the switch gates and channels. Under a layout fault only the
-# top cell's labels name nets, so they are labelled here as the schematic names them.
+# Benches probe the bank nodes, the switch gates and channels, and the pair's body. Under a layout
+# fault only the top cell's labels name nets, so they are labelled here as the schematic names
+# them, with the underscore that signoff puts for the hierarchy's dot (Magic writes no label with
+# a slash into the GDS). Each sits where the core labels the same net.
 for {set k 0} {$k < 5} {incr k} {
     set x [expr {4.95 + 0.8 * $k}]
-    lbl XCORE/A$k m3 [X -$x] [expr {$YCORE - 26.0}]
-    lbl XCORE/B$k m3 [X $x] [expr {$YCORE - 26.0}]
+    foreach name [list A$k B$k] {
+        lassign $CORE_PIN($name) xa ya
+        lbl XCORE_$name m3 [X $xa] [expr {$YCORE + $ya}]
+    }
     lbl G$k m3 [X -$x] [expr {$YCB + 0.1}]
     lbl S$k m3 [X $x] [expr {$YCB + 0.1}]
 }
+lassign $CORE_PIN(BODY) x y
+lbl XCORE_BODY m1 [X $x] [expr {$YCORE + $y}]
 
 # OUTPUT
 draw_vias

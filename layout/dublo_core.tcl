@@ -19,6 +19,10 @@ set INNER_W  0.6      ;# pair inner tracks (um)
 set STRAP_W  0.4      ;# top-plate straps (um)
 set SPINE_W  1.2      ;# TP and TN spines (um)
 set BAR_W    0.6      ;# top-plate bar (um)
+set BOOST_RT  {132 6}     ;# start-boost divider, VDDC to BODY: length (um) and segments, left
+set BOOST_RB  {154 7}     ;# start-boost divider, BODY to VSS: length and segments, right
+set CLAMP    {40 0.5 8}   ;# each BODY clamp, left and right: W, L (um) and fingers
+set OFF     {30 10}  ;# BODY switch, gate on VDDB: W (um) and fingers
 
 # Gate resistance of a pair device from the drawn poly (48 ohm/sq, 150 ohm a contact): each
 # finger is contacted at both ends, giving R_sq W / (12 L) plus the two contacts in parallel.
@@ -32,6 +36,16 @@ file mkdir $OUT
 # HELPERS
 source layout/draw.tcl
 cellname rename (UNNAMED) dublo_core
+
+# START-BOOST DEVICES
+# Generated first, because their gates are contacted below only and the generator then centres
+# each a little below its channel: the offset is measured from the drawn contacts.
+lassign $CLAMP cw cl cnf
+lassign [mkdef sky130_fd_pr__nfet_01v8_lvt w [expr {double($cw) / $cnf}] l $cl nf $cnf guard 0 topc 0 botc 1] CDEF cbw cbh
+lassign [measure $CDEF ndiffc] - cy1 - cy2
+set cdy [expr {($cy1 + $cy2) / 2}]
+lassign $OFF ow onf
+lassign [mkdef sky130_fd_pr__nfet_01v8 w [expr {double($ow) / $onf}] l 0.15 nf $onf guard 0] ODEF obw obh
 
 # CROSS-COUPLED PAIR
 # One row of two-finger units (source, gate, drain, gate, source) with a dummy at each end. The
@@ -60,8 +74,16 @@ proc dev {i} {
     if {$i <= 0 || $i > 2 * $::NU} {return 0}
     expr {$i % 4 < 2 ? 1 : -1}
 }
-set XT [expr {[ux 0] - $pbw / 2.0 - 0.85}]   ;# substrate tap column, left end
-set RT [g [expr {$YOUT + $TRACK_W / 2 + 1.5}]]   ;# tap ring above the pair, tap bar below
+set XT [expr {[ux 0] - $pbw / 2.0 - 0.85}]   ;# VSS column at the left end: dummy gates and sources
+# The pair's p-well (BODY) in a deep n-well: a BODY tap column outside each VSS column and a BODY
+# tap bar above and below the pair, then the n-well ring on VDDC (1.03 um inside the deep n-well's
+# edge and 0.4 um outside it, nwell.5 and nwell.6), then the substrate tap ring and bar on VSS.
+set XB [g [expr {$XT - 0.85}]]                          ;# BODY tap column, left
+set YBB [g [expr {$YOUT + 0.9}]]                        ;# BODY tap bars, +- YBB
+set NWX [g [expr {-$XB + 0.38}]]; set NWY [g [expr {$YBB + 0.38}]]       ;# n-well ring, inner edge
+set DNX [g [expr {$NWX + 1.05}]]; set DNY [g [expr {$NWY + 1.05}]]       ;# deep n-well edge
+set NOX [g [expr {$DNX + 0.42}]]; set NOY [g [expr {$DNY + 0.42}]]       ;# n-well ring, outer edge
+set RT [g [expr {$NOY + 0.15}]]   ;# substrate tap ring above the pair, tap bar below
 set RG [gate_res $PAIR_L $PAIR_WF $PAIR_NF]
 puts "DUBLO pair: L $PAIR_L W $PAIR_WF nf $PAIR_NF a device; gate resistance [format %.1f $RG] ohm a device (XM1, XM2)"
 
@@ -93,17 +115,47 @@ for {set i 0} {$i <= 2 * $NU + 1} {incr i} {
     via {1 2 3} $xg [expr {-$sy * ($HW + 0.275)}]
 }
 foreach x [lsort -unique -real $sources] {via 1 $x 0}
-rect m2 $XT -0.2 [expr {-$XT}] 0.2                          ;# VSS sources
+# VSS sources: the bar runs out to the substrate ring at both ends (drawn with the ring)
 
-# substrate taps at the row ends
+# VSS columns at the row ends, taking the dummies' gates down to the source bar
 foreach xt [list $XT [expr {-$XT}]] {
-    rect psd [expr {$xt - 0.25}] [expr {-$HW - 0.39}] [expr {$xt + 0.25}] [expr {$HW + 0.39}]
-    rect li [expr {$xt - 0.165}] [expr {-$HW - 0.28}] [expr {$xt + 0.165}] [expr {$HW + 0.28}]
-    rect psc [expr {$xt - 0.085}] [expr {-$HW - 0.2}] [expr {$xt + 0.085}] [expr {$HW + 0.2}]
-    rect mcon [expr {$xt - 0.085}] [expr {-$HW - 0.2}] [expr {$xt + 0.085}] [expr {$HW + 0.2}]
     rect m1 [expr {$xt - 0.16}] [expr {-$HW - 0.39}] [expr {$xt + 0.16}] [expr {$HW + 0.39}]
     via 1 $xt 0
 }
+
+# BODY: p-well tap ring round the pair, inside the deep n-well. The bars above and below stay on
+# local interconnect, so that the outer tank tracks see as little of BODY as they saw of the
+# substrate ring before.
+proc tap_bar {kind x1 y1 x2 y2 {metal 1}} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    rect [expr {$kind eq "p" ? "psd" : "nsd"}] $x1 $y1 $x2 $y2
+    foreach {layer d} [list li 0.05 [expr {$kind eq "p" ? "psc" : "nsc"}] 0.165] {
+        rect $layer [expr {$x1 + $d}] [expr {$y1 + $d}] [expr {$x2 - $d}] [expr {$y2 - $d}]
+    }
+    if {$metal} {
+        rect mcon [expr {$x1 + 0.165}] [expr {$y1 + 0.165}] [expr {$x2 - 0.165}] [expr {$y2 - 0.165}]
+        rect m1 [expr {$x1 + 0.09}] [expr {$y1 + 0.09}] [expr {$x2 - 0.09}] [expr {$y2 - 0.09}]
+    }
+}
+foreach s {-1 1} {
+    tap_bar p [expr {$XB - 0.25}] [expr {$s * ($YBB - 0.25)}] [expr {-$XB + 0.25}] [expr {$s * ($YBB + 0.25)}] 0
+    tap_bar p [expr {$s * ($XB - 0.25)}] [expr {-$YBB - 0.25}] [expr {$s * ($XB + 0.25)}] [expr {$YBB + 0.25}]
+}
+
+# Deep n-well and its n-well ring on VDDC. The ring's n-tap is contacted to metal 1 at one spot
+# on its lower side, where VDDC comes in; elsewhere it stays on local interconnect, so that BODY
+# and VSS cross it on metal 1.
+rect dnwell -$DNX -$DNY $DNX $DNY
+foreach {x1 y1 x2 y2} [list -$NOX $NWY $NOX $NOY  -$NOX -$NOY $NOX -$NWY \
+                            -$NOX -$NOY -$NWX $NOY  $NWX -$NOY $NOX $NOY] {
+    rect nwell $x1 $y1 $x2 $y2
+    tap_bar n [expr {$x1 + 0.18}] [expr {$y1 + 0.18}] [expr {$x2 - 0.18}] [expr {$y2 - 0.18}] 0
+}
+set XVR [expr {$XB + 0.4}]                          ;# VDDC contact on the ring
+set YVR [expr {-($NWY + $NOY) / 2}]
+rect mcon [expr {$XVR - 0.085}] [expr {$YVR - 0.085}] [expr {$XVR + 0.085}] [expr {$YVR + 0.085}]
+via {1 2} $XVR $YVR
 
 # SWITCHES AND RESISTORS
 set WMAX 0
@@ -283,8 +335,104 @@ rect m4 [expr {[ux 1] - 0.5}] [expr {-$YIN - $INNER_W / 2}] $XPE [expr {-$YIN + 
 rect m3 [expr {[ux 1] - 0.2}] [expr {$YOUT - $TRACK_W / 2}] $XPE [expr {$YOUT + $TRACK_W / 2}]
 rect m3 -$XPE [expr {-$YOUT - $TRACK_W / 2}] [expr {[ux [expr {2 * $NU}]] + 0.2}] [expr {-$YOUT + $TRACK_W / 2}]
 
-# RING AND PORTS
+# START-BOOST NETWORK
+# Beside the pair, outside the n-well ring: a BODY clamp each side, mirror images, and the
+# divider's two legs below them, VDDC to BODY on the left and BODY to VSS on the right, with the
+# BODY switch between the right clamp and its leg. Each clamp's drains and gates join BODY on a
+# bar below it and its sources VSS on a bar above it, on metal 1 alone, so that the macro's VSS
+# plate can pass over on metal 2 and 3.
+set chw [expr {double($cw) / $cnf / 2}]
+set cfp [expr {($cbw - 0.29) / $cnf}]                 ;# strip pitch
+set XCC [g [expr {$NOX + 0.36 + $cbw / 2}]]         ;# clamp centres, +- XCC
+set YBD [expr {$cdy - $chw - 0.275}]               ;# clamp BODY bars
+set YVS [expr {$cdy + $chw + 0.275}]               ;# clamp VSS bars
+foreach s {-1 1} {
+    place $CDEF [expr {$s < 0 ? "h" : ""}] [expr {$s * $XCC}] 0
+    rect m1 [expr {$s * ($XCC - $cbw / 2 + 0.1)}] [expr {$YBD - 0.115}] [expr {$s * ($XCC + $cbw / 2 - 0.1)}] [expr {$YBD + 0.115}]
+    rect m1 [expr {$s * ($XCC - $cbw / 2 + 0.1)}] [expr {$YVS - 0.115}] [expr {$s * ($XCC + $cbw / 2 + 0.8)}] [expr {$YVS + 0.115}]
+    for {set j 0} {$j <= $cnf} {incr j} {
+        set x [expr {$s * ($XCC + ($j - $cnf / 2.0) * $cfp)}]
+        # even strips are sources, odd ones drains
+        if {$j % 2} {
+            rect m1 [expr {$x - 0.115}] $YBD [expr {$x + 0.115}] [expr {$cdy - $chw + 0.05}]
+        } else {
+            rect m1 [expr {$x - 0.115}] [expr {$cdy + $chw - 0.05}] [expr {$x + 0.115}] $YVS
+        }
+    }
+    # BODY from the tap column across the n-well ring to the clamp's bar
+    rect m1 [expr {-$s * ($XB + 0.16)}] [expr {$YBD - 0.115}] [expr {$s * ($XCC - $cbw / 2 + 0.2)}] [expr {$YBD + 0.115}]
+}
+lbl BODY m1 $XCC $YBD
+
+# Divider legs: equal segments in series, joined at alternate ends. Each leg's first segment is
+# its inner one, whose top end is BODY.
+proc leg {s spec ytop} {
+    lassign $spec L N
+    set l [g [expr {double($L) / $N}]]
+    lassign [mkdef sky130_fd_pr__res_high_po_0p35 l $l nx $N guard 0] def rw rh
+    set xc [expr {$s * ($::NOX + 0.6 + $rw / 2)}]
+    set yc [expr {$ytop - $rh / 2}]
+    place $def "" $xc $yc
+    set hy [expr {$l / 2 + 1.0}]                     ;# heads, from the centre
+    for {set k 0} {$k < $N} {incr k} {lappend xs [expr {$xc - $s * ($N - 1) / 2.0 * 0.83 + $s * $k * 0.83}]}
+    for {set k 0} {$k < $N - 1} {incr k} {
+        set y [expr {$k % 2 ? $yc + $hy + 0.9 : $yc - $hy - 0.9}]
+        rect m1 [expr {[lindex $xs $k] - 0.125}] [expr {$y - 0.15}] [expr {[lindex $xs [expr {$k + 1}]] + 0.125}] [expr {$y + 0.15}]
+    }
+    set yend [expr {$N % 2 ? $yc - $hy - 0.9 : $yc + $hy + 0.9}]
+    return [list [lindex $xs 0] [expr {$yc + $hy + 0.9}] [lindex $xs end] $yend]
+}
+set YLEG [expr {-$RT - 1.1}]
+lassign [leg -1 $BOOST_RT $YLEG] xbl ybl xvl yvl
+lassign [leg 1 $BOOST_RB $YLEG] xbr ybr xsr ysr
+# BODY up to the clamps' bars
+foreach xb [list $xbl $xbr] yb [list $ybl $ybr] {
+    rect m1 [expr {$xb - 0.125}] $yb [expr {$xb + 0.125}] [expr {$YBD + 0.115}]
+}
+
+# BODY switch, between the right clamp and its leg, right of the leg's BODY line. Its gates are
+# contacted at both ends, on bars joined at its right end, where VDDB comes in on metal 3 below
+# the macro's VSS plate. Drains and sources take metal 2 bars: BODY left to the leg's line, VSS
+# right to the ring.
+set ohw [expr {double($ow) / $onf / 2}]
+set ofp [expr {($obw - 0.29) / $onf}]
+set XO [g [expr {$xbr + 0.6 + $obw / 2}]]
+set YO -5.7                                         ;# channel centre, metal 2 bars 0.3 um below the plate
+place $ODEF "" $XO $YO
+set XOR [expr {$XO + $obw / 2 + 0.45}]               ;# gate bars' joint
+foreach sy {-1 1} {
+    rect m1 [expr {$XO - $obw / 2 + 0.1}] [expr {$YO + $sy * ($ohw + 0.16)}] [expr {$XOR + 0.16}] [expr {$YO + $sy * ($ohw + 0.39)}]
+}
+rect m1 [expr {$XOR - 0.16}] [expr {$YO - $ohw - 0.39}] [expr {$XOR + 0.16}] [expr {$YO + $ohw + 0.39}]
+for {set j 0} {$j <= $onf} {incr j} {
+    set x [expr {$XO + ($j - $onf / 2.0) * $ofp}]
+    if {$j % 2} {
+        via 1 $x [expr {$YO - 0.6}]
+    } else {
+        via 1 $x [expr {$YO + 0.6}]
+        if {$j == 0} {set XOS $x}
+    }
+}
+rect m2 [expr {$xbr - 0.16}] [expr {$YO - 0.76}] [expr {$XO + $onf / 2.0 * $ofp - $ofp + 0.16}] [expr {$YO - 0.44}]
+via 1 $xbr [expr {$YO - 0.6}]
+set YOG $YO
+via {1 2} $XOR $YOG
+set YVB [expr {$ysr - 2.0}]                         ;# VDDB enters the right edge here
+# on metal 4 as far from the TN spine as VDDC runs from the TP spine on the left
+rect m3 [expr {$XOR + 0.2}] [expr {$YOG - 0.2}] [expr {-$xvl - 0.2}] [expr {$YOG + 0.2}]
+via 3 [expr {-$xvl}] $YOG
+rect m4 [expr {-$xvl - 0.2}] $YVB [expr {-$xvl + 0.2}] [expr {$YOG + 0.2}]
+
+# VDDC: from the bottom edge on metal 4 up the left side, into the leg's end and the n-well
+# ring's contact
+via {1 2 3} $xvl $yvl
+via {3} $xvl $YVR
+rect m3 [expr {$xvl + 0.2}] [expr {$YVR - 0.2}] $XVR [expr {$YVR + 0.2}]
+
 draw_vias
+set VIAS {}
+
+# RING AND PORTS
 select top cell
 lassign [box values] bx1 by1 bx2 by2
 set RX [g [expr {max(-$bx1, $bx2, $XPE + $SPINE_W / 2) + 1.2}]]
@@ -295,15 +443,25 @@ set RB [g [expr {min($by1, $YLOW0) - 1.2}]]
 foreach {x1 y1 x2 y2} [list [expr {-$RX - 0.6}] $RT [expr {$RX + 0.6}] [expr {$RT + 0.6}] \
                             [expr {-$RX - 0.6}] [expr {$RB - 0.6}] [expr {$RX + 0.6}] $RB \
                             [expr {-$RX - 0.6}] [expr {$RB - 0.6}] -$RX [expr {$RT + 0.6}] \
-                            $RX [expr {$RB - 0.6}] [expr {$RX + 0.6}] [expr {$RT + 0.6}] \
-                            [expr {-$RX - 0.6}] [expr {-$RT - 0.6}] [expr {$RX + 0.6}] -$RT] {
-    rect psd $x1 $y1 $x2 $y2
-    foreach {layer d} {li 0.05 m1 0.1 psc 0.215 mcon 0.215} {
-        rect $layer [expr {$x1 + $d}] [expr {$y1 + $d}] [expr {$x2 - $d}] [expr {$y2 - $d}]
-    }
+                            $RX [expr {$RB - 0.6}] [expr {$RX + 0.6}] [expr {$RT + 0.6}]] {
+    tap_bar p $x1 $y1 $x2 $y2
 }
+# The bar below the pair spans the n-well ring only, because the start-boost network sits beside it.
+tap_bar p -$NOX [expr {-$RT - 0.6}] $NOX -$RT
 lbl VSS m1 0 [expr {$RT + 0.3}]
-foreach s {-1 1} {rect m1 [expr {$s * -$XT}] -0.16 [expr {$s * ($RX + 0.3)}] 0.16}
+rect m2 [expr {-$RX - 0.3}] -0.2 [expr {$RX + 0.3}] 0.2
+foreach s {-1 1} {
+    via 1 [expr {$s * ($RX + 0.3)}] 0
+    # clamps' sources, the switch's and the right leg's end out to the ring
+    rect m1 [expr {$s * ($XCC + $cbw / 2)}] [expr {$YVS - 0.115}] [expr {$s * ($RX + 0.1)}] [expr {$YVS + 0.115}]
+}
+via 1 [expr {$RX + 0.3}] [expr {$YO + 0.6}]
+rect m2 [expr {$XOS - 0.16}] [expr {$YO + 0.44}] [expr {$RX + 0.3}] [expr {$YO + 0.76}]
+rect m1 [expr {$xsr - 0.125}] [expr {$ysr - 0.15}] [expr {$RX + 0.1}] [expr {$ysr + 0.15}]
+
+# Supplies of the start-boost network: VDDB on the right edge, VDDC on the bottom edge
+rect m4 [expr {-$xvl - 0.2}] [expr {$YVB - 0.2}] [expr {$RX + 0.6}] [expr {$YVB + 0.2}]
+lbl VDDB m4 [expr {$RX + 0.3}] $YVB
 
 set YTOP [expr {$RT + 0.6}]
 foreach s {-1 1} name {TP TN} {
@@ -318,8 +476,11 @@ for {set k 0} {$k < 5} {incr k} {
     lbl G$k m3 [expr {-[xl $k]}] [expr {$YLOW + 0.3}]
     lbl S$k m3 [xl $k] [expr {$YLOW + 0.3}]
 }
+rect m4 [expr {$xvl - 0.2}] $YLOW [expr {$xvl + 0.2}] [expr {$YVR + 0.2}]
+lbl VDDC m4 $xvl [expr {$YLOW + 0.3}]
 
 # OUTPUT
+draw_vias
 select top cell
 lassign [box values] bx1 by1 bx2 by2
 puts "DUBLO core: [format %.2f [expr {$bx2 - $bx1}]] x [format %.2f [expr {$by2 - $by1}]] um, array $NC x $NR a side"
