@@ -13,7 +13,7 @@ corner = $(if $(filter ss,$(CORNER)),ss_cold,$(if $(filter ff,$(CORNER)),ff_hot,
 temp = $(if $(TEMP),--at temp=$(TEMP))
 vddc = $(if $(VDDC),--at vdd=$(VDDC))
 
-.PHONY: typ start trim sweep cases test check osdi layout lef picture pex margin early-kick settle crossings gate-res routes model model-fits model-sweep trim-yield drift datasheet
+.PHONY: typ start trim sweep cases test check osdi layout lef picture pex margin early-kick settle crossings gate-res gate-res-netlist boost-margin hold boost-body routes model model-fits model-sweep trim-yield drift datasheet
 
 typ: layout
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt
@@ -102,7 +102,10 @@ crossings: layout
 	$(SIGNOFF) run tb/crossings.toml
 
 # The extracted macro with the drawn gate resistance of each pair device in series with its gates
-gate-res: layout
+gate-res: gate-res-netlist
+	$(SIGNOFF) run tb/gate_res.toml
+
+gate-res-netlist: layout
 	$(SIGNOFF) extract signoff/macro.toml dublo
 	mkdir -p build/gate_res
 	ohm=$$(sed -n 's/.*gate resistance \([0-9.]*\) ohm.*/\1/p' build/layout/dublo_core.log); \
@@ -110,7 +113,31 @@ gate-res: layout
 	awk -v r=$$ohm '$$1 ~ /^X/ && /nfet_01v8_lvt/ && ($$3 == "TP" || $$3 == "TN") && $$2 != $$3 {$$3 = $$3 "_gate"} \
 		/^\.ends/ {print "RGP TP TP_gate " r; print "RGN TN TN_gate " r} {print}' \
 		build/extracted/dublo.spice > build/gate_res/dublo.spice
-	$(SIGNOFF) run tb/gate_res.toml
+
+# START-BOOST MODE
+# The start with VDDB absent (code 0) against VDDC at every corner, on the extracted macro and with
+# the pair's drawn gate resistance, for the lowest boosted start supply
+# signoff sim exits non-zero when a supply gives no figure, as the low ones of a sweep do; the record
+# step reads every run and fails on one that did not finish.
+BOOST_SUPPLIES ?= 0.4,0.42,0.44,0.46,0.48,0.5,0.52,0.55
+boost-margin: gate-res-netlist $(VENV)/bin/python
+	-$(SIGNOFF) sim $(CONFIG) boost_start --corner tt,ss_cold,ff_hot --samples 0 --at vdd=$(BOOST_SUPPLIES) --at from_op=0 \
+		-j 8 --out build/signoff/boost_margin
+	-$(SIGNOFF) sim tb/gate_res.toml boost_start --corner tt,ss_cold,ff_hot --at vdd=$(BOOST_SUPPLIES) --at from_op=0 \
+		-j 8 --out build/signoff/boost_margin_gate_res
+	$(VENV)/bin/python -m dublo.records boost-margin
+
+# The power-up sequence (VDDB at 40 ns, code 31 at 60 ns) against VDDC at every corner, for the lowest
+# supply at which the normal mode keeps 0.4 V through both steps
+HOLD_SUPPLIES ?= 0.4,0.42,0.44,0.46,0.48,0.5,0.52,0.54,0.56,0.58,0.6
+hold: layout $(VENV)/bin/python
+	-$(SIGNOFF) sim $(CONFIG) sequence --corner tt,ss_cold,ff_hot --samples 0 --at vdd=$(HOLD_SUPPLIES) -j 8 --out build/signoff/hold
+	$(VENV)/bin/python -m dublo.records hold
+
+# BODY and the currents of its network and of the vertical npn, booked from the kit's models at the
+# levels of the boost benches of the last sign-off run (make check)
+boost-body: $(VENV)/bin/python
+	$(VENV)/bin/python -m dublo.records boost-body
 
 # The routes' capacitance: the whole macro and each block alone, extracted, into doc/records/routes.csv
 routes: layout $(VENV)/bin/python

@@ -11,13 +11,16 @@ XM2 TN TP VSS BODY sky130_fd_pr__nfet_01v8_lvt w=190 l=0.3 nf=38 ad=27.55 as=29.
 * START BOOST
 * While VDDB is absent the pair's body is forward biased, which lowers its threshold for every
 * start. The source junctions pass only 63 pA at 0.3 V at ss_cold, so they do not set the level:
-* a divider from VDDC does, about 0.54 of the rail (0.27 to 0.32 V at ss_cold from 0.5 to 0.6 V),
-* and two diode-connected LVT clamps hold it near 0.32 V at ff_hot and 0.9 V, where the divider
-* alone would give 0.48 V. When VDDB is up XOFF empties BODY, and the core is the normal mode's.
-XRT VDDC BODY VSS sky130_fd_pr__res_high_po_0p35 l=132 ; six 22 um segments beside the left array, 2 to 5 uA over the corners
-XRB BODY VSS VSS sky130_fd_pr__res_high_po_0p35 l=154 ; seven 22 um segments beside the right array, ratio 0.54
+* a divider from VDDC does, 0.58 of the rail (0.29 to 0.34 V at ss_cold from 0.5 to 0.6 V), and
+* two diode-connected LVT clamps hold it near 0.32 V at ff_hot and 0.9 V, where the divider alone
+* would give 0.52 V. Two MIMs from VDDC lift BODY with a fast rail. When VDDB is up XOFF empties
+* BODY, and the core is the normal mode's.
+XRT VDDC BODY VSS sky130_fd_pr__res_high_po_0p35 l=112 ; five 22.4 um segments beside the left array, 2 to 6 uA over the corners
+XRB BODY VSS VSS sky130_fd_pr__res_high_po_0p35 l=154 ; seven 22 um segments beside the right array, ratio 0.58: every 20 mV of BODY at 0.5 V counts at ss_cold
 XCL BODY BODY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ; clamp, left of the pair: with XCR sinks the divider's excess at ff_hot near 0.32 V, and under 2% of its current at ss_cold
 XCR BODY BODY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ; clamp, right of the pair, the mirror of XCL
+XCBL BODY VDDC sky130_fd_pr__cap_mim_m3_1 w=2.4 l=22 ; lift, left: with XCBR lifts BODY with a fast VDDC rail, as the deep n-well's unextracted capacitance to the p-well does; the widest that keeps 1.2 um from the array (capm.2b), BODY at the end of a 0.5 V ramp at ss_cold 0.20 -> 0.26 V
+XCBR BODY VDDC sky130_fd_pr__cap_mim_m3_1 w=2.4 l=22 ; lift, right, the mirror of XCBL, beside the TN spine as XCBL is beside TP's
 XOFF BODY VDDB VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=0.15 nf=10 ; tens of ohms once VDDB is up, so that BODY is a firm ground at the carrier's second harmonic: at w = 2 its wobble moved the normal mode's frequency by -0.43%, at w = 30 by -0.15%
 
 * TRIM BANK, BIT 0

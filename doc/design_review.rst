@@ -7,7 +7,7 @@ the test or run that covers it now. Rows R1 to R8 come from the first review, S1
 second, T1 to T10 from the review of the first cut and of the plan for the drawn core, U1 to U3
 and V1 to V5 from the review of the landed specification and of the plan for the other blocks
 drawn, and W1 to W8 from the review of the plan for the assembled macro and the start-boost mode.
-W1, W2, W5, W6 and W8 bear on the start-boost mode, which is not built yet. Where a run is named, it is a bench of a configuration in ``signoff/``, a test under
+W1, W2, W5, W6 and W8 bear on the start-boost mode, built in the sixth package. Where a run is named, it is a bench of a configuration in ``signoff/``, a test under
 ``tests/``, or a make target whose figures are kept in the Recorded runs note.
 
 .. list-table::
@@ -189,8 +189,11 @@ W1, W2, W5, W6 and W8 bear on the start-boost mode, which is not built yet. Wher
      - ss_cold, 0.57 V, code 31. Forward body bias of the pair (0.2 V) took t90 from 67 to 22 ns
        in the review's scratch runs, at a higher tt core power and a deep n-well round the pair.
      - checked, a lever
-     - Not built. It is a candidate mode for the next package.
-     - None yet. ``start_margin`` stays unmet (``signoff/pending``).
+     - Built as the start-boost mode (sixth package): the pair in its own p-well (BODY) in a deep
+       n-well, forward biased while VDDB is absent, which is when every start happens.
+       ``start_margin`` is a normal-mode row (VDDB up) and stays unmet (``signoff/pending``).
+     - ``boost_start``, ``boost_start_slow`` and ``boost_stress`` at every corner, and
+       ``make boost-margin`` for the lowest boosted start supply (Recorded runs, Start-boost mode).
    * - V1
      - A circuit fault that patches only a cell's schematic stops working once the cell is drawn,
        because every bench simulates the extraction of the unpatched layout.
@@ -243,8 +246,12 @@ W1, W2, W5, W6 and W8 bear on the start-boost mode, which is not built yet. Wher
        core power row at tt and the bank's range at ss_cold.
      - serious
      - The boost is on only while VDDB is absent, an nfet gated by VDDB empties the body, and a
-       network sets the body level itself.
-     - Not built (start-boost mode). No run covers it yet.
+       network sets the body level itself: a divider of 0.58 of VDDC (112 and 154 um of
+       res_high_po_0p35) with two diode-connected LVT clamps (40 um, L = 0.5 um each), which hold
+       BODY near 0.32 V at ff_hot and 0.9 V, where the divider alone gives 0.52 V.
+     - ``boost_start`` and ``boost_start_slow`` (the network's level with and without the ramp's
+       lift) and ``boost_stress`` at every corner; with VDDB up, ``typical``, ``core_power`` and every
+       other row. BODY and the network's current in ``make boost-body``.
    * - W2
      - A row on the change of mode could not fail in a short run, since the body rises over
        0.3 to 1.5 us after release, and a long run on the extracted macro costs 17 to 23 minutes a
@@ -252,8 +259,9 @@ W1, W2, W5, W6 and W8 bear on the start-boost mode, which is not built yet. Wher
      - serious
      - No mode pin, so no change of mode while transmitting. The fast direction, VDDB rising, is
        inside the sequence rows.
-     - Not built (start-boost mode). ``sequence_amplitude`` and ``sequence_divider`` will cover the
-       fast direction once the body network exists.
+     - ``sequence_amplitude`` and ``sequence_divider`` cover the fast direction: VDDB rises at
+       40 ns and its nfet (30 um) empties BODY, which ``tb/sequence.sp`` now records for the
+       datasheet's power-up curve. ``make hold`` gives the lowest VDDC that keeps 0.4 V through it.
    * - W3
      - The planned boost rows, with mismatch samples, a fault on them and long mode-change runs,
        would take CI to 50 to 60 minutes.
@@ -271,21 +279,30 @@ W1, W2, W5, W6 and W8 bear on the start-boost mode, which is not built yet. Wher
        stress run of a layout fault would crash.
      - serious
      - ``layout/dublo.tcl`` labels XCORE/A0 to XCORE/B4 and G0 to S4 in the top cell, as the
-       schematic names them.
-     - A layout fault run once by hand: ``trim_pins_crossed`` planted in a copy, which fails LVS,
-       and ``stress`` at tt on its extraction printed every probe (1.329 V). The faults in CI.
+       schematic names them. In the sixth package those labels were found missing from the GDS:
+       Magic writes no label whose text holds a slash. They are now XCORE_A0 to XCORE_B4 and
+       XCORE_BODY, with the underscore that signoff gives the hierarchy's dot, placed on the core's
+       own labels.
+     - A layout fault run once by hand in the fifth package: ``trim_pins_crossed`` planted in a
+       copy, which fails LVS, and ``stress`` at tt on its extraction printed every probe
+       (1.329 V); how it named the probes without the labels was not traced. With the labels in the
+       GDS, KLayout lists all eleven in the built macro's top cell. The faults in CI.
    * - W5
      - The boost fault first planned, the body switch's gate on VDDC, leaves the body at 0.50 V at
        ss_cold and cannot fail its row.
      - serious
      - The fault becomes the pair's p-well taps strapped to VSS in the cell and the core's script.
-     - Not built (start-boost mode).
+       The taps were the network's only joint between its two sides, so the patch netlists the
+       left half as its own net and the faulted layout still matches its cell.
+     - ``pwell_taps_on_vss`` in ``signoff/dublo.toml`` (fails ``boost_start``): at ss_cold and
+       0.55 V the faulted macro did not start within the 80 ns run (``signoff sim`` in a copy).
    * - W6
      - The vertical npn of the sources, the p-well and the deep n-well is in no extracted netlist,
        and at these currents its beta is near 1.
      - minor
-     - Booked by hand from the kit's npn_05v5 model.
-     - Not built (start-boost mode).
+     - Booked by hand from the kit's npn_05v5 model: 58 um2 of the pair's sources as copies of the
+       kit's 1 um2 device, biased at BODY's level with its collector on VDDC.
+     - ``make boost-body`` (Recorded runs, Start-boost mode).
    * - W7
      - At ff_hot and 0.9 V the core draws up to about 3 mA, against the 1.9 mA planned for the CT
        route.
@@ -298,4 +315,5 @@ W1, W2, W5, W6 and W8 bear on the start-boost mode, which is not built yet. Wher
      - The body currents in U3 came from windows not aligned to whole cycles.
      - minor
      - Body currents are recorded as whole-cycle averages.
-     - Not built (start-boost mode).
+     - The boost benches print BODY averaged over 20 whole cycles (``body_avg_v``), and
+       ``make boost-body`` books the network's and the npn's currents at that level.

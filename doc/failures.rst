@@ -411,3 +411,46 @@ Assembling the macro
 - With only the macro listed in ``signoff/dublo.toml``, the buffer's own bench would have run the
   deck's schematic buffer, with no error, because it instantiates no listed cell. The buffer is now
   listed beside the macro, and that bench reads 13.4 fF of input at tt, the extracted figure.
+
+Start-boost mode
+----------------
+
+The body network was sized with DC runs of the network alone at each corner (scratch decks
+outside the project, with the pair's junctions as load), then checked with ``signoff sim`` on the
+extracted macro at one corner at a time, and the layout with ``signoff run --only drc,lvs`` on
+``signoff/core.toml`` and ``signoff/macro.toml``. What failed on the way:
+
+- A resistor into one diode-connected device set BODY too high. A 200 um res_high_po_0p35 into a
+  diode-connected nfet_01v8_lvt held BODY at 0.40 to 0.47 V at ss_cold from 0.5 to 0.6 V even at
+  W = 40 um, L = 0.5 um, since the LVT threshold there is near 0.5 V; a plain divider that gives
+  0.27 V at ss_cold and 0.5 V gives 0.48 V at ff_hot and 0.9 V. The network is a divider (first 0.54,
+  then 0.58 of VDDC, below) that sets the level at ss_cold, where the clamps pass under 2% of its
+  current, with two such clamps that hold 0.32 V at ff_hot and 0.9 V.
+- A 2 um BODY switch moved the normal mode. Code 16 at tt fell from 2.3968 to 2.3862 GHz (``typ``
+  on the extracted macro) and the core power rose by 1%. The pair's drain junctions put the
+  carrier's second harmonic, a common-mode signal, onto BODY, which the switch held through a few
+  hundred ohms. On the schematic the shift against the body on VSS was -0.43% with that switch,
+  -0.20% at 20 um, -0.15% at 30 um and -0.08% at 60 um (``typ`` at tt on a schematic
+  configuration). The switch is 30 um in ten fingers, the most that fits between the right clamp
+  and its divider leg: 2.3913 GHz on the extracted macro.
+- The first BODY tap bars ran with metal 1 0.06 um beside the outer metal 3 tank tracks, and TP
+  and TN each carried 2.7 fF more in the extracted core (``make routes``: 84.77 to 87.50 fF on TP).
+  The bars moved 0.4 um away and stay on local interconnect: 86.62 fF. Most of the rest is the TP
+  and TN spines over the n-well ring, on VDDC, where the substrate was before.
+- The clamps' bars shorted their strips (metal 1 spacing, and one net in LVS). With its gate
+  contacted at one end only, the generator centres a device about 0.155 um off its channel. The
+  script now measures the offset from the drawn diffusion contacts. That measurement, made after
+  other devices were placed, left Magic drawing the rest of the core into a generated cell; it now
+  runs before anything is placed.
+- Magic writes no label whose text holds a slash into the GDS (a three-label test cell, and
+  KLayout on the built macro: its top cell held only the 24 pin labels). The XCORE/A0 to XCORE/B4
+  labels that the fifth package put in the top cell for layout faults were never in the GDS. They
+  are now XCORE_A0 to XCORE_B4, with XCORE_BODY, which is the name signoff gives a probe of
+  ``xdut.xcore.a0`` in a flat netlist.
+- The p-well fault first moved only the pair's body to VSS in the cell. In the layout the network
+  then falls into two halves, since the tap ring was its only joint between the sides, and the
+  faulted macro did not match its cell (LVS in a copy). With LVS unmatched, the boost bench could
+  not find BODY. The patch now netlists the left half as its own net, and LVS matches.
+- The slow-rail row (from the operating point) gave t90 = -0.97 ns at ff_hot with the kick at
+  10 ns: the tank grew from the operating point's numerical residue and passed 90% before the kick.
+  The kick now lands at 0 s, from which t90 is counted: 3.4 ns at ff_hot and 0.55 V.

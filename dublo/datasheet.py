@@ -14,7 +14,7 @@ import numpy as np
 
 from dublo import fit, trim
 from dublo.cases import CORNERS, sweep_frequencies
-from dublo.waveform import MeasurementError, read_wrdata
+from dublo.waveform import MeasurementError, read_wrdata, read_wrdata_vectors
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -395,7 +395,8 @@ def introduction(corners):
         f"for the tester. The core starts from a harvester rail, VDDC ({fmt(min(vddc))} to {fmt(max(vddc))} V). The "
         f"buffers and dividers use VDDB ({fmt(min(vddb))} to {fmt(max(vddb))} V), which a regulator brings up later. "
         f"The temperature range is {fmt(min(temp))} to {fmt(max(temp))} C. The six blocks are drawn and assembled into "
-        "one macro, `dublo`.",
+        "one macro, `dublo`. While VDDB is absent the pair's body is forward biased (the start-boost mode), so "
+        "every start in the tag, before the regulator is up, has margin below the rail.",
         "",
     ]
 
@@ -481,16 +482,40 @@ def outline(lef):
     return text + ["", "| Pin | Edge | Layer | Centre along the edge (um) |", "|---|---|---|---|", *rows, ""]
 
 
+def modes():
+    return [
+        "## Modes",
+        "",
+        "The pair sits in a p-well of its own (BODY) inside a deep n-well whose ring is on VDDC. VDDB alone sets the "
+        "mode: there is no mode pin.",
+        "",
+        "| VDDB | Mode | Pair body (BODY) | Used for | Rows |",
+        "|---|---|---|---|---|",
+        "| absent | start boost | forward biased by a divider from VDDC (0.58 of it) with two LVT clamps and two lift "
+        "MIMs from VDDC, about 0.26 to 0.34 V | every start and restart, before the regulator is up; no carrier leaves the macro | "
+        "`boost_start`, `boost_start_slow`, `boost_stress`, `start_vddb_absent`, `restart` |",
+        "| up | normal | VSS, through an nfet gated by VDDB | the trimmed transmit state | every other row |",
+        "",
+        "The figures of BODY, the network's current and the booked current of the vertical npn (the pair's sources, "
+        "the p-well and the deep n-well, which no extracted netlist holds) are in the records (Start-boost mode).",
+        "",
+    ]
+
+
 def power_up():
     return [
         "## Power-up sequence",
         "",
-        "1. VDDC comes up first. With VDDB absent every trim switch is off, so the bank sits at code 0 and the core "
-        "starts on its own (`start_vddb_absent` below).",
-        "2. VDDB comes up, then the trim code is applied while the core runs (`sequence_amplitude` and "
-        "`sequence_divider`).",
+        "1. VDDC comes up first. With VDDB absent every trim switch is off, so the bank sits at code 0, the pair's "
+        "body is forward biased and the core starts on its own (`start_vddb_absent` at 0.6 V, `boost_start` at "
+        "0.55 V below).",
+        "2. VDDB comes up. Its nfet empties BODY within a few nanoseconds, and the core runs in the normal mode. "
+        "Then the trim code is applied while the core runs (`sequence_amplitude` and `sequence_divider`). Below the "
+        "lowest VDDC that keeps 0.4 V of amplitude through both steps (records, Start-boost mode), the transmitter "
+        "waits for the rail.",
         "3. When VDDB falls at the end of a burst, the gate keeper of each bit, gated from VDDC, pulls the switch "
-        "gate to VSS, so the switches stay off and the next start is again at code 0 (`restart` and `restart_gate`).",
+        "gate to VSS, so the switches stay off and the next start is again at code 0 (`restart` and `restart_gate`). "
+        "BODY rises again through its network, which only raises the amplitude.",
         "",
     ]
 
@@ -628,27 +653,68 @@ def printed(log, name, what):
     return number(found[0], log, name)
 
 
+def envelope(time, value, step=0.5e-9):
+    """Least and greatest value over each step of time, at the step's mean time in ns."""
+    index = np.searchsorted(time, np.arange(0, time[-1] + step, step))
+    return [(time[a:b].mean() * 1e9, value[a:b].min(), value[a:b].max()) for a, b in zip(index[:-1], index[1:]) if b > a]
+
+
 def startup_curve(signoff, run, work, out):
     folder = signoff / "dublo/spec/startup/ss_cold_vdd_0.6"  # the amplitude row's run, no mismatch
+    boosted = signoff / "dublo/spec/boost_start/ss_cold_vdd_0.55"  # the boost_start row's run
     try:
         time, value = read_wrdata(folder / "startup_tank")
+        boost_time, boost_value = read_wrdata(boosted / "boost_tank")
     except MeasurementError as error:
         raise DatasheetError(f"start-up waveform: {error}") from None
     t90, amplitude = printed(folder / "run.log", "t90_ns", "start-up log"), printed(folder / "run.log", "amp_v", "start-up log")
-    index = np.searchsorted(time, np.arange(0, time[-1] + 0.5e-9, 0.5e-9))
-    envelope = [(time[a:b].mean() * 1e9, value[a:b].min(), value[a:b].max())
-                for a, b in zip(index[:-1], index[1:]) if b > a]
-    picture = plot(work, out, "startup", {"envelope": envelope}, f"""
+    boost_t90 = printed(boosted / "run.log", "t90_ns", "boosted start-up log")
+    boost_amplitude = printed(boosted / "run.log", "amp_v", "boosted start-up log")
+    picture = plot(work, out, "startup", {"normal": envelope(time, value), "boost": envelope(boost_time, boost_value)}, f"""
 set xlabel 'time from the start of the VDDC ramp (ns)'
 set ylabel 'v(TP) - v(TN) (V)'
 set key bottom right opaque
 set yrange [-1.3:1.3]
-set arrow from {t90},graph 0 to {t90},graph 1 nohead dt 2 lc rgb 'black'
-set label 't90 = {fmt(t90)} ns' at {t90},graph 0.92 offset 1,0
-plot 'DATA_envelope.dat' using 1:2:3 with filledcurves lc rgb '#4477aa' title 'tank, least and greatest over 0.5 ns'""")
-    return ["### Start-up", "", f"![Start-up at ss_cold and VDDC 0.6 V]({picture})", "",
-            f"Tank voltage from the start of the VDDC ramp at ss_cold, 0 C, VDDC 0.6 V, code 31, no mismatch: t90 "
-            f"{fmt(t90)} ns, amplitude {fmt(amplitude)} V. Run: {run}, the start-up bench of the amplitude row.", ""]
+set xrange [0:80]
+set arrow from {t90},graph 0 to {t90},graph 1 nohead dt 2 lc rgb '#4477aa'
+set label 't90 = {fmt(t90)} ns' at {t90},graph 0.92 offset 1,0 front
+set arrow from {boost_t90},graph 0 to {boost_t90},graph 1 nohead dt 2 lc rgb '#cc6677' front
+set label 't90 = {fmt(boost_t90)} ns' at {boost_t90},graph 0.92 right offset -1,0 front
+plot 'DATA_normal.dat' using 1:2:3 with filledcurves lc rgb '#4477aa' title 'normal, VDDB up, VDDC 0.6 V, code 31', \
+     'DATA_boost.dat' using 1:2:3 with filledcurves fs transparent solid 0.6 lc rgb '#cc6677' title 'start boost, VDDB absent, VDDC 0.55 V, code 0'""")
+    return ["### Start-up", "", f"![Start-up at ss_cold, normal and boosted]({picture})", "",
+            f"Tank voltage (least and greatest over 0.5 ns) from the start of the VDDC ramp at ss_cold, 0 C, no mismatch. "
+            f"Normal mode, VDDB up, VDDC 0.6 V, code 31: t90 {fmt(t90)} ns, amplitude {fmt(amplitude)} V (the start-up "
+            f"bench of the amplitude row). Start-boost mode, VDDB absent, VDDC 0.55 V, code 0: t90 {fmt(boost_t90)} ns, "
+            f"amplitude {fmt(boost_amplitude)} V (the bench of the boost_start row). Run: {run}.", ""]
+
+
+def power_up_curve(signoff, run, work, out):
+    folder = signoff / "dublo/spec/sequence/ss_cold_vdd_0.6"  # the sequence rows' run
+    try:
+        time, tank, vddb, body = read_wrdata_vectors(folder / "sequence_wave", 3)
+    except MeasurementError as error:
+        raise DatasheetError(f"power-up waveform: {error}") from None
+    amp_min = printed(folder / "run.log", "amp_min_v", "power-up log")
+    index = np.searchsorted(time, np.arange(0, time[-1] + 0.5e-9, 0.5e-9))
+    rails = [(time[a:b].mean() * 1e9, vddb[a:b].mean(), body[a:b].mean()) for a, b in zip(index[:-1], index[1:]) if b > a]
+    picture = plot(work, out, "power_up", {"tank": envelope(time, tank), "rails": rails}, """
+set xlabel 'time from the start of the VDDC ramp (ns)'
+set ylabel 'V'
+set key top left opaque
+set yrange [-1.3:2.0]
+set xrange [0:105]
+set arrow from 40,graph 0 to 40,graph 1 nohead dt 2 lc rgb 'black'
+set label 'VDDB' at 40,graph 0.95 offset 0.5,0
+set arrow from 60,graph 0 to 60,graph 1 nohead dt 2 lc rgb 'black'
+set label 'code 0 to 31' at 60,graph 0.95 offset 0.5,0
+plot 'DATA_tank.dat' using 1:2:3 with filledcurves lc rgb '#4477aa' title 'v(TP) - v(TN)', \
+     'DATA_rails.dat' using 1:2 with lines lw 2 lc rgb '#228833' title 'VDDB', \
+     'DATA_rails.dat' using 1:3 with lines lw 2 lc rgb '#cc6677' title 'BODY'""")
+    return ["### Power-up sequence", "", f"![Power-up sequence at ss_cold with BODY]({picture})", "",
+            f"The power-up sequence at ss_cold, 0 C, VDDC 0.6 V from 0 ns: VDDB rises at 40 ns and empties BODY, and "
+            f"the code steps from 0 to 31 at 60 ns. Smallest peak after the step {fmt(amp_min)} V. BODY and VDDB are "
+            f"averaged over 0.5 ns. Run: {run}, the bench of the sequence rows.", ""]
 
 
 def model_sweep(path):
@@ -814,9 +880,10 @@ def build(run, signoff, records, out, work):
         need_file(out / picture, "layout picture (make picture)")
     out.mkdir(parents=True, exist_ok=True)
     page = (introduction(corners) + block_diagram() + pins(ROOT / "src/dublo.spice", ROOT / "tb/fixture.spice")
-            + outline(ROOT / "lef/dublo.lef") + power_up()
+            + outline(ROOT / "lef/dublo.lef") + modes() + power_up()
             + electrical(signoff, corners, run, {config: report[0] for config, report in reports.items()})
             + drift(records) + ["## Curves", ""] + startup_curve(signoff, run, work, out)
+            + power_up_curve(signoff, run, work, out)
             + sweep_curve(signoff, records, run, work, out) + pushing_curve(signoff, run, work, out)
             + trim_yield_curve(records, work, out) + drawn_blocks(reports, pictures, run) + coil(ROOT / "src/coil.spice")
             + production_trim() + open_items(ROOT / "signoff/pending")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, trim
+from . import boost, model, trim
 from .cases import CORNERS, sweep_frequencies
 from .fit import FitError
 from .simulate import SimulationError
@@ -24,7 +24,11 @@ class Pending(Exception):
     """The trim asked for a code that the model has not run yet."""
 
 
-TARGETS = {"sweep": "model-sweep", "yield": "trim-yield", "drift": "drift", "routes": "routes"}
+TARGETS = {"sweep": "model-sweep", "yield": "trim-yield", "drift": "drift", "routes": "routes",
+           "boost-margin": "boost-margin", "hold": "hold", "boost-body": "boost-body"}
+BOOST_RUN = ROOT / "build/signoff/boost_margin/spec/boost_start"
+BOOST_GATE_RES_RUN = ROOT / "build/signoff/boost_margin_gate_res/spec/boost_start"
+HOLD_RUN = ROOT / "build/signoff/hold/spec/sequence"
 
 
 def generated(command):
@@ -285,10 +289,83 @@ def routes():
           f"CT {table['CT'][3]:.2f} fF")
 
 
+# START-BOOST MODE
+def fmt_ns(value):
+    return "no start" if value is None else f"{value:.2f}"
+
+
+def boost_margin():
+    """The boosted start against VDDC at each corner, extracted and with the drawn gate resistance."""
+    plain, gated = boost.start_margin(BOOST_RUN), boost.start_margin(BOOST_GATE_RES_RUN)
+    rows, summary = [], []
+    for corner in boost.CORNERS:
+        if corner not in plain or corner not in gated:
+            raise ValueError(f"no boosted start runs at {corner}")
+        with_res = dict(gated[corner][0])
+        for supply, t90 in plain[corner][0]:
+            if supply not in with_res:
+                raise ValueError(f"no gate-resistance run at {corner}, {supply} V")
+            rows.append((corner, f"{supply:.3f}", fmt_ns(t90), fmt_ns(with_res[supply])))
+        for name, result in (("extracted", plain[corner]), ("with gate resistance", gated[corner])):
+            lowest = result[1]
+            summary.append((corner, name, "none" if lowest is None else f"{lowest:.3f}"))
+    write_csv(RECORDS / "boost_margin.csv", "boost-margin", ("corner", "vddc_v", "t90_ns", "t90_gate_res_ns"), rows)
+    write_csv(RECORDS / "boost_margin_summary.csv", "boost-margin", ("corner", "netlist", "lowest_start_v"), summary)
+    for row in summary:
+        print(f"boosted start: {row[0]} {row[1]}: lowest supply {row[2]} V")
+
+
+def hold():
+    """The normal mode's smallest amplitude through VDDB's rise and the code step, against VDDC."""
+    result = boost.hold_margin(HOLD_RUN)
+    rows, summary = [], []
+    for corner in boost.CORNERS:
+        if corner not in result:
+            raise ValueError(f"no sequence runs at {corner}")
+        points, lowest = result[corner]
+        rows += [(corner, f"{supply:.3f}", "no figure" if amp is None else f"{amp:.4f}") for supply, amp in points]
+        summary.append((corner, "none" if lowest is None else f"{lowest:.3f}"))
+    write_csv(RECORDS / "hold.csv", "hold", ("corner", "vddc_v", "amp_min_v"), rows)
+    write_csv(RECORDS / "hold_summary.csv", "hold", ("corner", "lowest_hold_v"), summary)
+    for corner, lowest in summary:
+        print(f"hold: {corner}: lowest supply {lowest} V")
+
+
+def boost_body(run):
+    """BODY at the end of the ramp, in DC and over whole cycles, with the network's and the npn's
+    currents booked from the kit's models at that level, from the boost benches of a sign-off run."""
+    devices = boost.network_lines(ROOT / "cells/dublo_core.spice")
+    area = boost.emitter_area(ROOT / "cells/dublo_core.spice")
+    rows = []
+    for bench in ("boost_start", "boost_stress"):
+        for corner, params, log in boost.runs(run / bench):
+            vddc = params["vdd"]
+            figures = {name: boost.printed(log, name) for name in ("body_ramp_v", "body_dc_v", "body_avg_v")}
+            kit = boost.header(log.parent / "run.sp")
+            for case, name in (("end of ramp", "body_ramp_v"), ("DC", "body_dc_v"), ("whole cycles", "body_avg_v")):
+                level = figures[name]
+                if level is None:
+                    continue
+                booked = boost.book(WORK / "boost", kit, devices, vddc, level,
+                                    f"{bench}_{corner}_{vddc:g}_{name}")
+                rows.append((corner, bench, f"{vddc:.3f}", case, f"{level:.4f}",
+                             f"{booked['rt_from_vddc'] * 1e6:.3f}", f"{booked['rb_into_body'] * 1e6:.3f}",
+                             f"{booked['clamps_into_body'] * 1e6:.4f}", f"{booked['off_into_body'] * 1e9:.3f}",
+                             f"{booked['npn_c_per_um2'] * area * 1e9:.4f}", f"{booked['npn_b_per_um2'] * area * 1e9:.4f}"))
+    if not rows:
+        raise ValueError(f"no BODY figure in {run}")
+    write_csv(RECORDS / "boost_body.csv", "boost-body",
+              ("corner", "bench", "vddc_v", "case", "body_v", "network_from_vddc_ua", "divider_to_vss_ua",
+               "clamps_ua", "off_switch_na", "npn_collector_na", "npn_base_na"), rows)
+    print(f"boost-body: {len(rows)} rows; npn emitter {area:.1f} um2 (the pair's sources)")
+    for row in rows:
+        print(" ".join(row))
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Records: the model's 32-code sweep and trim yield, the drift run, the macro's routes.")
-    parser.add_argument("record", choices=("sweep", "yield", "drift", "routes"))
-    parser.add_argument("--run", type=Path, default=CI_RUN, help="spec folder of the sign-off run (sweep)")
+    parser = argparse.ArgumentParser(description="Records: the model's 32-code sweep and trim yield, the drift run, the macro's routes, the start-boost mode.")
+    parser.add_argument("record", choices=("sweep", "yield", "drift", "routes", "boost-margin", "hold", "boost-body"))
+    parser.add_argument("--run", type=Path, default=CI_RUN, help="spec folder of the sign-off run (sweep, boost-body)")
     parser.add_argument("--parts", type=int, default=1000)
     parser.add_argument("--seed", type=int, default=1)
     arguments = parser.parse_args()
@@ -300,9 +377,15 @@ def main():
             drift(DRIFT_RUN)
         elif arguments.record == "routes":
             routes()
+        elif arguments.record == "boost-margin":
+            boost_margin()
+        elif arguments.record == "hold":
+            hold()
+        elif arguments.record == "boost-body":
+            boost_body(arguments.run)
         else:
             trim_yield(arguments.parts, arguments.seed)
-    except (FitError, SimulationError, ValueError, OSError) as error:
+    except (FitError, SimulationError, ValueError, OSError, boost.RecordError) as error:
         sys.exit(f"record failed: {error}")
 
 

@@ -35,6 +35,16 @@ def read_wrdata(path):
     return data[:, 0], data[:, 1]
 
 
+def read_wrdata_vectors(path, count):
+    """Time and the value of each of `count` vectors of one wrdata file, which writes a time column
+    before each vector."""
+    data = read_rows(path, 2 * count)
+    for column in range(2, 2 * count, 2):
+        if not np.array_equal(data[:, column], data[:, 0]):
+            raise MeasurementError(f"{path}: the time columns differ")
+    return (data[:, 0], *(data[:, column] for column in range(1, 2 * count, 2)))
+
+
 def rising_edges(time, value, threshold):
     """Interpolated times at which the value rises through the threshold."""
     time = np.asarray(time, dtype=float)

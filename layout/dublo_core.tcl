@@ -19,10 +19,11 @@ set INNER_W  0.6      ;# pair inner tracks (um)
 set STRAP_W  0.4      ;# top-plate straps (um)
 set SPINE_W  1.2      ;# TP and TN spines (um)
 set BAR_W    0.6      ;# top-plate bar (um)
-set BOOST_RT  {132 6}     ;# start-boost divider, VDDC to BODY: length (um) and segments, left
+set BOOST_RT  {112 5}     ;# start-boost divider, VDDC to BODY: length (um) and segments, left
 set BOOST_RB  {154 7}     ;# start-boost divider, BODY to VSS: length and segments, right
 set CLAMP    {40 0.5 8}   ;# each BODY clamp, left and right: W, L (um) and fingers
 set OFF     {30 10}  ;# BODY switch, gate on VDDB: W (um) and fingers
+set LIFT     {2.4 22}   ;# each VDDC-to-BODY MIM, left and right: W and L (um)
 
 # Gate resistance of a pair device from the drawn poly (48 ohm/sq, 150 ohm a contact): each
 # finger is contacted at both ends, giving R_sq W / (12 L) plus the two contacts in parallel.
@@ -46,6 +47,9 @@ lassign [measure $CDEF ndiffc] - cy1 - cy2
 set cdy [expr {($cy1 + $cy2) / 2}]
 lassign $OFF ow onf
 lassign [mkdef sky130_fd_pr__nfet_01v8 w [expr {double($ow) / $onf}] l 0.15 nf $onf guard 0] ODEF obw obh
+lassign $LIFT lw ll
+lassign [mkdef sky130_fd_pr__cap_mim_m3_1 w $lw l $ll] LDEF lbw lbh
+lassign [measure $LDEF metal4] lm4a - lm4b -
 
 # CROSS-COUPLED PAIR
 # One row of two-finger units (source, gate, drain, gate, source) with a dummy at each end. The
@@ -384,6 +388,10 @@ proc leg {s spec ytop} {
 }
 set YLEG [expr {-$RT - 1.1}]
 lassign [leg -1 $BOOST_RT $YLEG] xbl ybl xvl yvl
+# The lift MIMs' bottom plates keep 1.2 um from the arrays' outer plates (capm.2b), and the supply
+# lines on metal 4 run outside them, VDDC on the left and VDDB on the right.
+set XLM [g [expr {$XPE - 0.73 + $HMW + 1.2 + $lbw / 2}]]
+set XLINE [g [expr {$XLM + $lm4b + 0.6}]]
 lassign [leg 1 $BOOST_RB $YLEG] xbr ybr xsr ysr
 # BODY up to the clamps' bars
 foreach xb [list $xbl $xbr] yb [list $ybl $ybr] {
@@ -419,15 +427,37 @@ set YOG $YO
 via {1 2} $XOR $YOG
 set YVB [expr {$ysr - 2.0}]                         ;# VDDB enters the right edge here
 # on metal 4 as far from the TN spine as VDDC runs from the TP spine on the left
-rect m3 [expr {$XOR + 0.2}] [expr {$YOG - 0.2}] [expr {-$xvl - 0.2}] [expr {$YOG + 0.2}]
-via 3 [expr {-$xvl}] $YOG
-rect m4 [expr {-$xvl - 0.2}] $YVB [expr {-$xvl + 0.2}] [expr {$YOG + 0.2}]
+rect m3 [expr {$XOR + 0.2}] [expr {$YOG - 0.2}] [expr {$XLINE - 0.2}] [expr {$YOG + 0.2}]
+via 3 $XLINE $YOG
+rect m4 [expr {$XLINE - 0.2}] $YVB [expr {$XLINE + 0.2}] [expr {$YOG + 0.2}]
 
-# VDDC: from the bottom edge on metal 4 up the left side, into the leg's end and the n-well
-# ring's contact
-via {1 2 3} $xvl $yvl
-via {3} $xvl $YVR
-rect m3 [expr {$xvl + 0.2}] [expr {$YVR - 0.2}] $XVR [expr {$YVR + 0.2}]
+# VDDC: from the bottom edge on metal 4 up the left side, into the leg's end, the n-well ring's
+# contact and across on metal 3 to the right
+via 1 $xvl $yvl
+rect m2 -$XLINE [expr {$yvl - 0.16}] $xvl [expr {$yvl + 0.16}]
+via {2 3} -$XLINE $yvl
+via 3 -$XLINE $YVR
+
+# Lift: a MIM from VDDC (bottom plate) to BODY (top plate) on each side, over the divider leg
+# between the tank spine and the supply's metal 4 line, mirror images, so that a fast rail lifts
+# BODY at once, as the deep n-well's own capacitance to the p-well does but no extraction shows.
+set YLM [expr {$YLEG - 1.6 - $lbh / 2}]
+set YLB [expr {$YLEG + 1.05}]                       ;# BODY's via stack above the leg
+# The generator puts the top plate's metal 4 on one side and the bottom plate's contact strip on
+# the other: each MIM is placed with its strip outward. BODY leaves the top plate inward to the
+# leg's BODY line; the left strip joins the VDDC line, the right one the VDDC track above.
+foreach s {-1 1} xb [list $xbl $xbr] {
+    place $LDEF [expr {$s < 0 ? "h" : ""}] [expr {$s * $XLM}] $YLM
+    set ym [expr {$YLM + $lbh / 2 - 0.5}]
+    rect m4 [expr {$xb - 0.2}] [expr {$ym - 0.2}] [expr {$s * ($XLM + $lm4a + 0.3)}] [expr {$ym + 0.2}]
+    rect m4 [expr {$xb - 0.2}] [expr {$ym - 0.2}] [expr {$xb + 0.2}] $YLB
+    via {1 2 3} $xb $YLB
+}
+set XLS [expr {$XLM + $lm4b - 0.24}]                ;# bottom plates' contact strips, +- XLS
+rect m4 -$XLINE [expr {$YLM - 0.2}] -$XLS [expr {$YLM + 0.2}]
+rect m4 [expr {$XLS - 0.24}] $YLM [expr {$XLS + 0.24}] [expr {$YVR + 0.2}]
+via 3 $XLS $YVR
+rect m3 [expr {-$XLINE - 0.2}] [expr {$YVR - 0.2}] [expr {$XLS + 0.2}] [expr {$YVR + 0.2}]
 
 draw_vias
 set VIAS {}
@@ -460,7 +490,7 @@ rect m2 [expr {$XOS - 0.16}] [expr {$YO + 0.44}] [expr {$RX + 0.3}] [expr {$YO +
 rect m1 [expr {$xsr - 0.125}] [expr {$ysr - 0.15}] [expr {$RX + 0.1}] [expr {$ysr + 0.15}]
 
 # Supplies of the start-boost network: VDDB on the right edge, VDDC on the bottom edge
-rect m4 [expr {-$xvl - 0.2}] [expr {$YVB - 0.2}] [expr {$RX + 0.6}] [expr {$YVB + 0.2}]
+rect m4 [expr {$XLINE - 0.2}] [expr {$YVB - 0.2}] [expr {$RX + 0.6}] [expr {$YVB + 0.2}]
 lbl VDDB m4 [expr {$RX + 0.3}] $YVB
 
 set YTOP [expr {$RT + 0.6}]
@@ -476,8 +506,8 @@ for {set k 0} {$k < 5} {incr k} {
     lbl G$k m3 [expr {-[xl $k]}] [expr {$YLOW + 0.3}]
     lbl S$k m3 [xl $k] [expr {$YLOW + 0.3}]
 }
-rect m4 [expr {$xvl - 0.2}] $YLOW [expr {$xvl + 0.2}] [expr {$YVR + 0.2}]
-lbl VDDC m4 $xvl [expr {$YLOW + 0.3}]
+rect m4 [expr {-$XLINE - 0.2}] $YLOW [expr {-$XLINE + 0.2}] [expr {$YVR + 0.2}]
+lbl VDDC m4 -$XLINE [expr {$YLOW + 0.3}]
 
 # OUTPUT
 draw_vias

@@ -2,7 +2,7 @@
 
 * TANK
 XFEED VDDC CT VSS dublo_feed
-XCORE TP TN G0 G1 G2 G3 G4 S0 S1 S2 S3 S4 VSS dublo_core
+XCORE TP TN G0 G1 G2 G3 G4 S0 S1 S2 S3 S4 VDDC VDDB VSS dublo_core
 
 * TRIM DRIVERS
 XTRIM TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 G0 G1 G2 G3 G4 S0 S1 S2 S3 S4 VDDC VDDB VSS dublo_trim

@@ -24,6 +24,7 @@ save v(tp) v(tn) xdut.xcore.body
 tran 2p 80n 0 2p
 let vdiff = v(tp) - v(tn)
 meas tran amp_v max vdiff from=70n to=80n
+wrdata boost_tank vdiff ; for the datasheet's start-up curve
 
 * BODY in DC (the operating point) or at the end of the ramp
 if from_op > 0.5

@@ -27,7 +27,7 @@ vtrim4 trim4_src 0 dc {bit4*vddb} pwl(0 0 1n {bit4*vddb})
 rtrim4 trim4_src trim4 1k
 
 * DRAWN CORE WITH ITS TANK, FEED, DRIVERS AND LOADS
-xcore tp tn g0 g1 g2 g3 g4 s0 s1 s2 s3 s4 0 dublo_core
+xcore tp tn g0 g1 g2 g3 g4 s0 s1 s2 s3 s4 vddc vddb 0 dublo_core
 xcoil tp tn ct dublo_coil
 xfeed vddc ct 0 dublo_feed
 xtrim trim0 trim1 trim2 trim3 trim4 g0 g1 g2 g3 g4 s0 s1 s2 s3 s4 vddc vddb 0 dublo_trim

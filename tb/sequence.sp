@@ -9,9 +9,11 @@ alterparam vddb_at=40n
 alterparam code_next=31
 alterparam code_at=60n
 reset
-save v(tp) v(tn) v(f8) v(vddb)
+save v(tp) v(tn) v(f8) v(vddb) xdut.xcore.body
 tran 2p 105n 0 2p
 let vdiff = v(tp) - v(tn)
+let body = xdut.xcore.body
+wrdata sequence_wave vdiff v(vddb) body ; for the datasheet's power-up curve
 
 * SMALLEST PEAK AFTER THE STEP
 * Rising zero crossings are counted on the samples, and the last two are left out, so that
@@ -36,7 +38,10 @@ while cycle <= cycles
   let cycle = cycle + 1
 end
 
-* A core that stops before the end of the run gives no figure.
+* A core that stops before the end of the run gives no figure. The last rising crossing after the
+* step is printed always, so that a sweep of VDDC tells a stopped core from a run that failed.
+let last_edge_ns = edge_prev * 1e9
+print last_edge_ns
 if edge_prev > 100n
   print amp_min_v
 end
