@@ -285,8 +285,10 @@ W1, W2, W5, W6 and W8 bear on the start-boost mode, built in the sixth package. 
        own labels.
      - A layout fault run once by hand in the fifth package: ``trim_pins_crossed`` planted in a
        copy, which fails LVS, and ``stress`` at tt on its extraction printed every probe
-       (1.329 V); how it named the probes without the labels was not traced. With the labels in the
-       GDS, KLayout lists all eleven in the built macro's top cell. The faults in CI.
+       (1.329 V); how it named the probes without the labels was not traced. In the sixth package,
+       with the labels in the GDS (KLayout lists all eleven in the built macro's top cell), the
+       same fault planted in a copy again gave LVS unmatched and ``stress`` at tt printed every
+       probe (1.331 V). The faults in CI.
    * - W5
      - The boost fault first planned, the body switch's gate on VDDC, leaves the body at 0.50 V at
        ss_cold and cannot fail its row.

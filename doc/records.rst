@@ -637,6 +637,65 @@ follows the clock at about its own rate with 0.10 to 0.15 V of swing, so the rat
 at every corner. The model's figure of the design as built was 0.41, 0.22 and 0.60% in the same
 run.
 
+Start-boost mode
+----------------
+
+While VDDB is absent the pair's body (BODY, the p-well of the pair in its deep n-well) is forward
+biased: a divider from VDDC (0.58 of it, res_high_po_0p35 of 112 and 154 um) sets its level, two
+diode-connected LVT clamps hold it near 0.32 V at ff_hot and 0.9 V, and two MIMs from VDDC lift it
+with a fast rail. An nfet gated by VDDB (30 um) empties it when VDDB comes up. Every figure here is
+on the whole extracted macro (capacitance only), with VDDB absent and code 0 unless it says
+otherwise.
+
+**Lowest boosted start supply.** ``make boost-margin`` runs the boost start bench (the 10 ns ramp,
+the 1 uA, 1 ns kick at its end, 80 ns, no mismatch) from 0.40 to 0.55 V at each corner, on the
+extracted macro and on it with the drawn gate resistance of 3.7 ohm in series with each pair gate
+(the netlist of ``make gate-res``), into ``doc/records/boost_margin.csv``. The lowest supply is the
+lowest of the sweep from which every higher supply starts within 50 ns. Run on the circuit of
+917d502.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest start supply
+     - With the gate resistance
+     - t90 at 0.50 V
+     - t90 at 0.55 V (with the gate resistance)
+   * - tt
+     - 0.48 V (27.7 ns)
+     - 0.48 V (32.0 ns)
+     - 20.0 ns
+     - 14.5 ns (14.9 ns)
+   * - ss_cold
+     - 0.52 V (27.9 ns)
+     - 0.52 V (31.8 ns)
+     - 75.2 ns
+     - 18.1 ns (18.9 ns)
+   * - ff_hot
+     - 0.42 V (45.2 ns)
+     - 0.44 V (27.6 ns)
+     - 14.9 ns
+     - 13.4 ns (13.4 ns)
+
+The aim of 0.50 V at ss_cold is not reached: at 0.50 V the start takes 75.2 ns, and with the gate
+resistance it does not start within the 80 ns run. Three steps were taken towards it, each run
+with ``signoff sim`` of the boost start bench at ss_cold:
+
+#. The network alone (divider of 0.54 of VDDC, clamps, switch): 0.52 V took 38.4 ns and 0.50 V did
+   not start within 80 ns. BODY at the end of the 0.50 V ramp was 0.198 V against 0.268 V in DC,
+   since the extraction holds no capacitance from the deep n-well to the p-well and only the
+   pair's drain junctions lifted BODY.
+#. Two MIMs of 2.4 x 22 um from VDDC to BODY, the widest that keep 1.2 um from the arrays: BODY at
+   the end of the ramp 0.257 V, 0.55 V in 18.1 ns (from 20.4 ns), 0.50 V still no start in 80 ns.
+#. The divider at 0.58 of VDDC (0.29 to 0.34 V at ss_cold from 0.5 to 0.6 V, the top of the
+   planned 0.25 to 0.35 V): 0.52 V in 27.9 ns, 0.50 V in 75.2 ns.
+
+From the operating point, a rail too slow to lift BODY, 0.50 V at ss_cold starts in 44.0 ns, since
+BODY then sits at its DC level of 0.288 V from the first cycle. The extracted macro starts more
+slowly than the schematic near the critical supply (0.50 V at ss_cold in 52 ns on the schematic
+with the first network). In the tag the ss_cold start from a fast rail is safe down to 0.52 V.
+
 CI time
 -------
 

@@ -26,9 +26,11 @@ def printed(log, name):
 
 def finished(log, always):
     """A run that printed its always-printed figure and no ngspice error finished; a figure it then
-    left out means no start (or no hold), not a crash."""
+    left out means no start (or no hold), not a crash. A measure that found nothing (the divider's
+    edges in a core that never started) is not an error of the run."""
     text = Path(log).read_text(errors="replace")
-    if re.search(r"(?mi)^\s*error", text) or printed(log, always) is None:
+    errors = [line for line in re.findall(r"(?mi)^\s*error.*$", text) if not re.match(r"\s*error: measure\b", line, re.I)]
+    if errors or printed(log, always) is None:
         raise RecordError(f"{log}: the run did not finish (no {always}, or an ngspice error)")
     return log
 

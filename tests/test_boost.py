@@ -64,6 +64,8 @@ def test_a_stopped_core_holds_nothing_and_a_crash_is_refused(tmp_path):
     run_folder(tmp_path, "tt_vdd_0.5", 0.5, "last_edge_ns = 62\n")
     run_folder(tmp_path, "tt_vdd_0.6", 0.6, "last_edge_ns = 104\namp_min_v = 0.8\n")
     assert boost.hold_margin(tmp_path)["tt"] == ([(0.5, None), (0.6, 0.8)], 0.6)
+    run_folder(tmp_path, "tt_vdd_0.45", 0.45, "last_edge_ns = 104\namp_min_v = 1e-08\nError: measure  f8_start  when(WHEN) : out of interval\n")
+    assert boost.hold_margin(tmp_path)["tt"][1] == 0.6
     run_folder(tmp_path, "tt_vdd_0.7", 0.7, "Error: no such vector\n")
     with pytest.raises(boost.RecordError):
         boost.hold_margin(tmp_path)
