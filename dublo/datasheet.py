@@ -502,7 +502,12 @@ def modes():
     ]
 
 
-def power_up():
+def power_up(records):
+    path = records / "hold_summary.csv"
+    hold = {row["corner"]: row["lowest_hold_v"] for _, row in read_csv_rows(path, ["corner", "lowest_hold_v"], "hold record")}
+    if sorted(hold) != sorted(CORNERS):
+        raise DatasheetError(f"{path}: the corners are {sorted(hold)}")
+    lowest = ", ".join(f"{fmt(number(hold[corner], path, corner))} V at {corner}" for corner in CORNERS)
     return [
         "## Power-up sequence",
         "",
@@ -510,9 +515,10 @@ def power_up():
         "body is forward biased and the core starts on its own (`start_vddb_absent` at 0.6 V, `boost_start` at "
         "0.55 V below).",
         "2. VDDB comes up. Its nfet empties BODY within a few nanoseconds, and the core runs in the normal mode. "
-        "Then the trim code is applied while the core runs (`sequence_amplitude` and `sequence_divider`). Below the "
-        "lowest VDDC that keeps 0.4 V of amplitude through both steps (records, Start-boost mode), the transmitter "
-        "waits for the rail.",
+        "Then the trim code is applied while the core runs (`sequence_amplitude` and `sequence_divider`). With "
+        "VDDB at 40 ns and the code at 60 ns, the lowest VDDC that keeps 0.4 V of amplitude through both steps is "
+        f"{lowest} (`make hold`, `doc/records/hold_summary.csv`): the boosted start must be done before VDDB comes "
+        "up. Below it the transmitter waits for the rail.",
         "3. When VDDB falls at the end of a burst, the gate keeper of each bit, gated from VDDC, pulls the switch "
         "gate to VSS, so the switches stay off and the next start is again at code 0 (`restart` and `restart_gate`). "
         "BODY rises again through its network, which only raises the amplitude.",
@@ -880,7 +886,7 @@ def build(run, signoff, records, out, work):
         need_file(out / picture, "layout picture (make picture)")
     out.mkdir(parents=True, exist_ok=True)
     page = (introduction(corners) + block_diagram() + pins(ROOT / "src/dublo.spice", ROOT / "tb/fixture.spice")
-            + outline(ROOT / "lef/dublo.lef") + modes() + power_up()
+            + outline(ROOT / "lef/dublo.lef") + modes() + power_up(records)
             + electrical(signoff, corners, run, {config: report[0] for config, report in reports.items()})
             + drift(records) + ["## Curves", ""] + startup_curve(signoff, run, work, out)
             + power_up_curve(signoff, run, work, out)

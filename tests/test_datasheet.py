@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from dublo.datasheet import (PINS, DatasheetError, netlist_words, outline, pin_edges, read_lef, read_table, read_values,
-                             status_word, summarize)
+from dublo.datasheet import (PINS, DatasheetError, netlist_words, outline, pin_edges, power_up, read_lef, read_table,
+                             read_values, status_word, summarize)
 
 CASES = Path(__file__).parent / "cases"
 GOOD = CASES / "datasheet_values.csv"
@@ -118,3 +118,16 @@ def test_netlist_words_name_the_block_of_a_block_bench():
     assert netlist_words("dublo", "buffer", "configured") == "extracted dublo_buffer alone"
     assert netlist_words("dublo", "typ", "configured") == "the extracted macro"
     assert netlist_words("trim", "carry", "layout") == "extracted dublo_trim, other blocks schematic"
+
+
+# POWER-UP SECTION
+def test_the_power_up_section_gives_the_hold_supply_of_each_corner(tmp_path):
+    (tmp_path / "hold_summary.csv").write_text("# generated\ncorner,lowest_hold_v\ntt,0.480\nss_cold,0.520\nff_hot,0.440\n")
+    text = "\n".join(power_up(tmp_path))
+    assert "0.48 V at tt, 0.52 V at ss_cold, 0.44 V at ff_hot" in text
+
+
+def test_a_hold_record_without_a_corner_fails(tmp_path):
+    (tmp_path / "hold_summary.csv").write_text("corner,lowest_hold_v\ntt,0.480\nss_cold,0.520\n")
+    with pytest.raises(DatasheetError, match="corners"):
+        power_up(tmp_path)

@@ -1,7 +1,9 @@
 # DUBLO
 
 DUBLO is a trimmed 2.44 GHz LC oscillator hard macro for SKY130 that starts from a 0.6 V
-harvester rail.
+harvester rail. While the regulated rail VDDB is absent, which is when every start in the tag
+happens, the pair's body is forward biased (the start-boost mode), so the start keeps margin below
+the rail.
 
 ## Results
 
@@ -106,20 +108,27 @@ run on metal 5 straps down both sides and VDDC on a metal 4 strap across the mac
 
 | Pin | Direction | Edge | Layer | Centre along the edge (um from the lower-left corner) | Level |
 |---|---|---|---|---|---|
-| TP | analog | top | met5 | 32.21 | the coil's end |
-| CT | analog | top | met5 | 58.92 | the coil's centre tap |
-| TN | analog | top | met5 | 85.63 | the coil's other end |
+| TP | analog | top | met5 | 33.77 | the coil's end |
+| CT | analog | top | met5 | 60.48 | the coil's centre tap |
+| TN | analog | top | met5 | 87.19 | the coil's other end |
 | TRIM0 to TRIM4 | input, static | left | met2 | 157.96 to 154.76, 0.8 apart | 0 or VDDB; TRIM4 is the MSB |
 | CLKP | output | bottom | met3 | 0.55 | 0 to VDDB carrier, in phase with TP |
-| CLKN | output | bottom | met3 | 117.29 | 0 to VDDB carrier, in phase with TN |
-| F8 | output | bottom | met3 | 108.39 | 0 to VDDB at f/8 |
+| CLKN | output | bottom | met3 | 120.40 | 0 to VDDB carrier, in phase with TN |
+| F8 | output | bottom | met3 | 109.95 | 0 to VDDB at f/8 |
 | VDDC | supply | left and right | met4 | 151.56 on both | 0.6 to 0.9 V core rail |
 | VDDB | supply | bottom | met5 | 11.90 | 1.62 to 1.98 V buffer and divider rail |
 | VSS | ground | bottom | met5 | 4.15 | |
 
-VDDC comes up first. With VDDB absent every trim switch is off (code 0) and the core starts on its
-own, then VDDB and the code can be applied while the core runs. When VDDB falls at the end of a
-burst, a keeper per bit pulls the switch gates to VSS.
+VDDC comes up first. With VDDB absent every trim switch is off (code 0), the pair's body is forward
+biased and the core starts on its own, then VDDB and the code can be applied while the core runs.
+VDDB empties the body through its own nfet, so every trimmed and transmitted figure is the normal
+mode's. When VDDB falls at the end of a burst, a keeper per bit pulls the switch gates to VSS and
+the body is biased again for the next start. There is no mode pin.
+
+| VDDB | Mode | Pair body (BODY) | Used for |
+|---|---|---|---|
+| absent | start boost | forward biased, about 0.26 to 0.34 V, by a divider from VDDC with two LVT clamps and two lift MIMs | every start and restart |
+| up | normal | VSS, through an nfet gated by VDDB | the trimmed transmit state and every locked row |
 
 A chip team takes these views:
 
@@ -182,8 +191,13 @@ and the areas, wiring and verdicts from the CI run above.
 | dublo, the macro | 117.8 x 270.2 um | 31837 um2 | 1510 fF | `signoff/macro.toml`, PASS |
 
 - dublo_core: the pair (38 fingers of 5 um a device, L = 0.3 um) runs along the top with a dummy at
-  each end, the TP-side MIM units sit on the left and the TN-side units mirror them on the right,
-  and each bit's switch and bias resistors lie on the centre line below. TP and TN leave at the top.
+  each end, in a p-well of its own (BODY) with a tap ring, inside a deep n-well whose n-well ring
+  is on VDDC. The TP-side MIM units sit on the left and the TN-side units mirror them on the right,
+  and each bit's switch and bias resistors lie on the centre line below. TP and TN leave at the
+  top. The start-boost network sits outside the ring on both sides: a BODY clamp each side, mirror
+  images, the divider's legs below them (VDDC to BODY on the left, BODY to VSS on the right, 112
+  and 154 um, so not mirror images), a lift MIM over each leg, and the 30 um BODY switch on the
+  right only, where VDDB comes in.
 - dublo_feed: the two feed legs side by side, and six 30 x 30 um decoupling units with wide plates
   and via fields.
 - dublo_buffer: the coupling MIM with its top plate on the high-impedance gate node, the feedback
@@ -254,6 +268,9 @@ part stands in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 | `make lef` | copies the macro's LEF from `build/layout` to `lef/dublo.lef` |
 | `make picture` | `doc/<cell>_layout.png` for every block and the macro, from its GDS |
 | `make routes` | the macro and each block extracted, and each route's capacitance into `doc/records/routes.csv` |
+| `make boost-margin` | the boosted start (VDDB absent) from 0.40 to 0.55 V at every corner, with and without the drawn gate resistance, into `doc/records/boost_margin.csv` |
+| `make hold` | the power-up sequence from 0.40 to 0.60 V at every corner, into `doc/records/hold.csv` |
+| `make boost-body` | BODY, its network's current and the vertical npn's, booked from the kit's models at the levels of the last sign-off run, into `doc/records/boost_body.csv` |
 | `make margin`, `make early-kick`, `make gate-res`, `make settle`, `make crossings` | the runs kept in the Recorded runs note |
 | `make osdi` | compiles `model/dublo.va` with OpenVAF |
 | `make model CORNER=ss TEMP=0` | the model's fit and its agreement with the transistors at one corner |
