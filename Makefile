@@ -76,10 +76,14 @@ picture: layout
 # block's. The benches of signoff/dublo.toml are by far the longest, so the other runs go beside
 # them on two cores. Every run goes through, so one failure does not hide another.
 BLOCK_CONFIGS := macro core buffer div2 div4 feed trim
+# The block configurations wait for the rows of signoff/dublo.toml (its table.md), and then run
+# beside its planted faults, which leave most cores idle.
 pex: layout osdi $(VENV)/bin/python
 	mkdir -p build/signoff
+	rm -f build/signoff/dublo/spec/table.md
 	$(SIGNOFF) run $(CONFIG) -j 8 >build/signoff/dublo.log 2>&1 & whole=$$!; status=0; \
-	for config in $(BLOCK_CONFIGS); do $(SIGNOFF) run signoff/$$config.toml -j 2 || status=1; done; \
+	while kill -0 $$whole 2>/dev/null && [ ! -f build/signoff/dublo/spec/table.md ]; do sleep 10; done; \
+	for config in $(BLOCK_CONFIGS); do $(SIGNOFF) run signoff/$$config.toml -j 3 || status=1; done; \
 	wait $$whole || status=1; cat build/signoff/dublo.log; exit $$status
 
 # Start-up against VDDC at every corner, for the critical supply and the lowest supply that

@@ -696,6 +696,17 @@ BODY then sits at its DC level of 0.288 V from the first cycle. The extracted ma
 slowly than the schematic near the critical supply (0.50 V at ss_cold in 52 ns on the schematic
 with the first network). In the tag the ss_cold start from a fast rail is safe down to 0.52 V.
 
+**Supply for the power-up sequence.** ``make hold`` runs the sequence bench (VDDC from 0 ns, VDDB
+at 40 ns, code 31 at 60 ns, 105 ns, no mismatch) from 0.40 to 0.60 V at each corner, into
+``doc/records/hold.csv``, on the circuit of 917d502. The lowest supply that keeps 0.4 V of
+differential peak after both steps is 0.48 V at tt, 0.52 V at ss_cold and 0.44 V at ff_hot. At each
+corner it is the lowest supply at which the boosted start is done by 40 ns, when VDDB removes the
+bias: at every supply where the core was running at 40 ns, the smallest peak after both steps was
+at least 0.72 V (0.739, 0.731 and 0.724 V at those supplies), so the normal mode's own hold lies
+lower and was not sought. Below these supplies the transmitter must wait for the rail, or give the
+start more than 40 ns (the boosted start took 73.8 ns at 0.46 V at tt, 75.2 ns at 0.50 V at
+ss_cold and 45.2 ns at 0.42 V at ff_hot).
+
 CI time
 -------
 
