@@ -272,7 +272,11 @@ W1, W2, W5, W6 and W8 bear on the start-boost mode, built in the sixth package. 
        194 s on the extracted macro against 202 s on six extracted blocks. The boost rows are not
        built.
      - The CI run of 870075e took 36.2 min, its rows 202 CPU-min against 193 on six extracted
-       blocks (Recorded runs, CI time).
+       blocks (Recorded runs, CI time). In the sixth package the boost rows were built without
+       samples, from the operating point where the row allows, and the fault on a three-run row;
+       the CI run of 3183723 still took 59.9 min, over 45 (Recorded runs, CI time): the extracted
+       macro runs about 10% slower a run, and the two model faults ran their corners one after
+       another.
    * - W4
      - ``tb/stress.sp`` probes the bank nodes and the switch gates inside the core. Once the macro
        is the listed cell, a layout fault leaves only the top cell's labels to name nets, so the

@@ -454,3 +454,10 @@ extracted macro at one corner at a time, and the layout with ``signoff run --onl
 - The slow-rail row (from the operating point) gave t90 = -0.97 ns at ff_hot with the kick at
   10 ns: the tank grew from the operating point's numerical residue and passed 90% before the kick.
   The kick now lands at 0 s, from which t90 is counted: 3.4 ns at ff_hot and 0.55 V.
+- The first CI run of the package (34e461c) stopped in ``make datasheet``, which has a place for
+  every row of ``signoff/dublo.toml`` and had none for the boost rows; they now have one, and the
+  datasheet was made from the second run. That run took 54.0 min and the second 59.9 min, over
+  the 45 min asked (Recorded runs, CI time). Letting the block configurations wait for the rows
+  and putting the model's faults first did not bring it under; the cause and the measurements are
+  in that record, and the CI time stays open.
+

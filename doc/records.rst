@@ -112,6 +112,10 @@ and ``core_power`` of the CI run of 870075e.
 The target ends on SIGNOFF FAIL, since its configuration holds the start-margin row, which stays
 unmet. The binding start at 0.6 V and the core power hold with the gate resistance.
 
+In the sixth package ``tb/gate_res.toml`` gained the ff_hot corner and the boosted start row, whose
+netlist ``make boost-margin`` uses for its runs with the gate resistance (Start-boost mode). The
+table above was not rerun on the circuit with the start-boost network.
+
 Early kick
 ----------
 
@@ -707,10 +711,83 @@ lower and was not sought. Below these supplies the transmitter must wait for the
 start more than 40 ns (the boosted start took 73.8 ns at 0.46 V at tt, 75.2 ns at 0.50 V at
 ss_cold and 45.2 ns at 0.42 V at ff_hot).
 
+**BODY, the network's current and the vertical npn.** ``make boost-body`` reads BODY from the boost
+benches of a sign-off run (at the end of the ramp, in DC at the operating point, and averaged over
+20 whole cycles of steady oscillation) and books, at each level, the current of every network
+device from the kit's models with VDDB absent, and the vertical npn as 58 copies of the kit's
+1 um2 npn_05v5 (the pair's sources, 29 um2 a device in the cell; the four dummy fingers are left
+out), collector on VDDC. Into ``doc/records/boost_body.csv``, from the CI run of 3183723:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, VDDC
+     - BODY: end of ramp, DC, whole cycles
+     - Network current from VDDC (whole cycles)
+     - npn collector and base current (whole cycles)
+   * - tt, 0.55 V
+     - 0.279, 0.303, 0.290 V
+     - 2.31 uA
+     - 0.054 nA, 0.010 nA
+   * - ss_cold, 0.55 V
+     - 0.282, 0.314, 0.296 V
+     - 2.08 uA
+     - 0.047 nA, 0.004 nA
+   * - ff_hot, 0.55 V
+     - 0.273, 0.271, 0.265 V
+     - 2.81 uA
+     - 0.41 nA, 0.071 nA
+   * - tt, 0.7 V
+     - DC 0.349 V, whole cycles 0.341 V
+     - 3.20 uA
+     - 0.108 nA, 0.023 nA
+   * - ss_cold, 0.6 V
+     - DC 0.338 V, whole cycles 0.321 V
+     - 2.29 uA
+     - 0.052 nA, 0.005 nA
+   * - ff_hot, 0.9 V
+     - DC 0.330 V, whole cycles 0.327 V
+     - 5.65 uA
+     - 2.78 nA, 0.28 nA
+
+The whole-cycle averages sit 3 to 18 mV under the DC level: in oscillation the pair's junctions
+draw a little from BODY, which the divider's source resistance of about 60 kohm turns into a drop.
+The npn's collector current is at most 2.8 nA (ff_hot, 0.9 V), against 1.3 to 3 mA of core
+current; at ss_cold and tt most of it is the base-collector junction's leakage, which is 0.07 to
+0.10 nA with BODY on VSS. Its base current stays under 0.3 nA, far under the network's
+microamperes, so the npn moves BODY by well under a millivolt. At ff_hot and 0.9 V the
+network draws 5.65 uA from VDDC, somewhat more than the planned few uA. With VDDB up (the normal
+mode) BODY sits on VSS, and the divider's top leg draws 4.9, 6.2 and 8.9 uA from VDDC at ss_cold
+(0.6 V), tt (0.7 V) and ff_hot (0.9 V): 4.4 uW at tt, inside the ``core_power`` figure.
+
 CI time
 -------
 
-The CI run of 870075e took 36.2 min on 8 cores (``.ci/run`` on a clean clone with an empty HOME).
+**Sixth package.** The CI run of 3183723 took 59.9 min on 8 cores (``.ci/run`` on a clean clone
+with an empty HOME), over the 45 min the package asks for. ``signoff/dublo.toml`` spent 2294 s on
+its rows and 1277 s on its five planted faults. The first run of the package, on 34e461c, took
+54.0 min (2025 s of rows, 1195 s of faults) and stopped in ``make datasheet``, which had no place
+for the boost rows. What was measured about the time:
+
+- The extracted macro costs about 10% more a run: ``typ`` at tt took 88.4 s of analysis against
+  80.5 s on the macro of d8c4e15, in the same 50023 time points (both run side by side by hand
+  with ``rusage``); the model bench at tt took 313 s against 297 s. Removing the lift MIMs or most
+  of the clamp and switch fingers from a copy of the netlist did not change the time.
+- The boost rows add nine runs, 14 CPU-min.
+- The two model faults ran their three corners one after another in both runs (about 7 min a
+  corner), so the fault phase took 21 min, while the other faults left most cores idle. In the
+  fifth package's run the four faults took 609 s.
+- The same benches ran slower in these runs than in the fifth package's: the sweep of one corner
+  took 14.6 min then, 18.7 min in the run of 34e461c and 21.3 min in that of 3183723, more than
+  the 10% above.
+
+Two changes were made for the second run: the block configurations wait for the rows of
+``signoff/dublo.toml`` and then run beside its faults (they finished within the fault phase), and
+the model's faults come first in its list. The rows phase is bound by the CPU (about 250 CPU-min on
+8 cores), with the sweep, the longest run, starting only after the 27 start-up runs that the locked
+rows list first.
+
+**Fifth package.** The CI run of 870075e took 36.2 min on 8 cores (``.ci/run`` on a clean clone with an empty HOME).
 A second run on commit baa4569, after changes to documents, the datasheet's wording and the block
 benches' include of their route estimates, gave the same figures in every configuration's table
 and took 39.8 min.

@@ -342,7 +342,12 @@ def boost_body(run):
             vddc = params["vdd"]
             figures = {name: boost.printed(log, name) for name in ("body_ramp_v", "body_dc_v", "body_avg_v")}
             kit = boost.header(log.parent / "run.sp")
-            for case, name in (("end of ramp", "body_ramp_v"), ("DC", "body_dc_v"), ("whole cycles", "body_avg_v")):
+            cases = [("end of ramp", "body_ramp_v"), ("DC", "body_dc_v"), ("whole cycles", "body_avg_v")]
+            if bench == "boost_stress":
+                # the normal mode at the corner's own VDDC: BODY held at VSS by its switch
+                figures["normal"] = 0.0
+                cases.append(("normal mode, BODY on VSS", "normal"))
+            for case, name in cases:
                 level = figures[name]
                 if level is None:
                     continue

@@ -7,8 +7,8 @@ the rail.
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 870075e (2026-12-26,
-36.2 min wall on 8 cores), unless the row says otherwise. In that run every whole-circuit bench
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 3183723 (2026-12-26,
+59.9 min wall on 8 cores, over the 45 min budget: Recorded runs, CI time), unless the row says otherwise. In that run every whole-circuit bench
 simulates the assembled macro, extracted whole with its routes (capacitance only), and each drawn
 block's own row simulates that block extracted with the other blocks as schematics and the route
 estimates of `tb/routes.spice`. The corners are tt (27 C, VDDC 0.7 V, VDDB 1.8 V), ss_cold (0 C,
@@ -17,55 +17,61 @@ capacitors low).
 
 | Row | Limit | Worst | Where | Range over corners | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Start-up t90 at 0.6 V, code 31, 8 mismatch samples | at most 50 ns | 25.1 ns | ss_cold, sample 3 | 13.6 to 25.1 ns | extracted macro | met |
-| Amplitude at 0.6 V, code 31 | at least 0.4 V | 0.975 V | ss_cold | 0.975 to 1.077 V | extracted macro | met |
-| Frequency at code 16, tt | 2.38 to 2.50 GHz | 2.397 GHz | tt | | extracted macro | met |
-| Error after trim | within 0.5% | -0.077% | tt | -0.077% to 0.058% | extracted macro | met |
-| Untrimmed error at code 16 (reported) | | | | -2.98% to -0.63% | extracted macro | stretch |
-| Largest trim step | at most 0.6% | 0.534% | ss_cold | 0.321% to 0.534% | extracted macro | met |
-| Smallest trim step | at least 0.05% | 0.165% | ff_hot | 0.165% to 0.274% | extracted macro | met |
-| Crossing code of 2.44 GHz | 1 to 30 | 8.23 | ss_cold | 8.23 to 12.95 | extracted macro | met |
-| Pushing, 0.6 to 0.9 V, tt | at most 200 MHz/V | 19.2 MHz/V | tt | | extracted macro | met |
+| Start-up t90 at 0.6 V, code 31, 8 mismatch samples | at most 50 ns | 25.1 ns | ss_cold, sample 1 | 13.6 to 25.1 ns | extracted macro | met |
+| Amplitude at 0.6 V, code 31 | at least 0.4 V | 0.980 V | ss_cold | 0.980 to 1.081 V | extracted macro | met |
+| Frequency at code 16, tt | 2.38 to 2.50 GHz | 2.391 GHz | tt | | extracted macro | met |
+| Error after trim | within 0.5% | -0.178% | ss_cold | -0.178% to -0.035% | extracted macro | met |
+| Untrimmed error at code 16 (reported) | | | | -3.17% to -0.92% | extracted macro | stretch |
+| Largest trim step | at most 0.6% | 0.526% | ss_cold | 0.316% to 0.526% | extracted macro | met |
+| Smallest trim step | at least 0.05% | 0.163% | ff_hot | 0.163% to 0.271% | extracted macro | met |
+| Crossing code of 2.44 GHz | 1 to 30 | 7.74 | ss_cold | 7.74 to 11.67 | extracted macro | met |
+| Pushing, 0.6 to 0.9 V, tt | at most 200 MHz/V | 29.2 MHz/V | tt | | extracted macro | met |
 | Tank cycles per F8 cycle, code 0 | 7.99 to 8.01 | 8.0000 | | 8.0000 | extracted macro | met |
-| Core power, tt | at most 1.4 mW | 1.306 mW | tt | | extracted macro | met |
-| Total power, tt | at most 7.5 mW | 5.269 mW | tt | | extracted macro | met |
+| Core power, tt | at most 1.4 mW | 1.314 mW | tt | | extracted macro | met |
+| Total power, tt | at most 7.5 mW | 5.274 mW | tt | | extracted macro | met |
 | Buffer loop phase margin | at least 45 deg | 65.2 deg | ss_cold | 65.2 to 87.2 deg | extracted buffer alone | met |
 | Buffer bias settling after the VDDB ramp | at most 100 ns | 2.4 ns | ss_cold | 0 to 2.4 ns | extracted buffer alone | met |
 | Phase noise at 1 MHz, Leeson estimate | at most -105 dBc/Hz | -124.6 dBc/Hz | ss_cold | -128.4 to -124.6 dBc/Hz | extracted macro | stretch, met |
-| Oscillation at 0.5 V after a sag from 0.7 V, tt, code 31 | at least 0.1 V | 0.821 V | tt | | extracted macro | stretch, met |
-| Model against transistors, codes 0, 16 and 31 | at most 1% | 0.60% | ff_hot | 0.22% to 0.60% | model against the extracted macro | met |
-| Start-up of the assembled macro at 0.6 V, code 31 (`signoff/macro.toml`) | at most 50 ns | 24.7 ns | ss_cold | 13.6 to 24.7 ns | extracted macro | met |
-| Drawn core alone, start-up t90 at 0.6 V (`signoff/core.toml`) | at most 50 ns | 24.2 ns | ss_cold | 13.6 to 24.2 ns | extracted core | met |
+| Oscillation at 0.5 V after a sag from 0.7 V, tt, code 31 | at least 0.1 V | 0.825 V | tt | | extracted macro | stretch, met |
+| Model against transistors, codes 0, 16 and 31 | at most 1% | 0.56% | ff_hot | 0.18% to 0.56% | model against the extracted macro | met |
+| Start-up of the assembled macro at 0.6 V, code 31 (`signoff/macro.toml`) | at most 50 ns | 25.1 ns | ss_cold | 13.6 to 25.1 ns | extracted macro | met |
+| Drawn core alone, start-up t90 at 0.6 V (`signoff/core.toml`) | at most 50 ns | 24.6 ns | ss_cold | 13.6 to 24.6 ns | extracted core | met |
 | Drawn buffer alone, phase margin (`signoff/buffer.toml`) | at least 45 deg | 65.2 deg | ss_cold | 65.2 to 87.2 deg | extracted buffer | met |
 | Drawn divide-by-2 alone at 2.6 GHz (`signoff/div2.toml`) | 1.99 to 2.01 | 2.0000 | | 2.0000 | extracted divide-by-2 | met |
 | Drawn divide-by-4 alone at 1.3 GHz (`signoff/div4.toml`) | 3.99 to 4.01 | 4.0000 | | 4.0000 | extracted divide-by-4 | met |
-| Core power through the drawn feed, tt (`signoff/feed.toml`) | at most 1.4 mW | 1.232 mW | tt | | extracted feed | met |
-| Step from code 15 to 16 through the drawn drivers (`signoff/trim.toml`) | 0.05 to 0.6% | 0.309% | ss_cold | 0.176% to 0.309% | extracted trim drivers | met |
+| Core power through the drawn feed, tt (`signoff/feed.toml`) | at most 1.4 mW | 1.239 mW | tt | | extracted feed | met |
+| Step from code 15 to 16 through the drawn drivers (`signoff/trim.toml`) | 0.05 to 0.6% | 0.303% | ss_cold | 0.176% to 0.303% | extracted trim drivers | met |
 
 The project's own rows, on the extracted macro:
 
 | Row | Limit | Worst | Where | Range over corners | Status |
 |---|---|---|---|---|---|
-| Start margin, t90 at 0.57 V, ss_cold | at most 50 ns | 73.6 ns | ss_cold | | unmet, pending |
-| Start with VDDB absent (code 0), 0.6 V | at most 50 ns | 18.8 ns | ss_cold | 13.0 to 18.8 ns | met |
-| Smallest amplitude after VDDB at 40 ns and code 31 at 60 ns | at least 0.4 V | 0.882 V | ss_cold | 0.882 to 1.060 V | met |
-| Tank cycles per F8 cycle after that sequence | 7.99 to 8.01 | 7.9980 | ss_cold | 7.9980 to 8.0000 | met |
-| Restart t90 after a burst ends and VDDC falls | at most 50 ns | 18.8 ns | ss_cold | 13.0 to 18.8 ns | met |
-| Highest switch gate from the restart on | at most 0.3 V | 0.167 V | ss_cold | 0.059 to 0.167 V | met |
-| Peak device voltage, codes 0 and 31, each corner's VDDC | at most 1.95 V | 1.835 V | ff_hot | 1.062 to 1.835 V | met |
-| On-switch gate to channel, code 31 | at most 1.98 V | 1.731 V | ff_hot | 1.498 to 1.731 V | met |
-| Tank cycles per F8 cycle, 8 mismatch samples, code 0 | 7.99 to 8.01 | 8.0005 | ss_cold | 8.0000 to 8.0005 | met |
+| Start margin, t90 at 0.57 V, ss_cold, VDDB up | at most 50 ns | 75.0 ns | ss_cold | | unmet, pending |
+| Boosted start, VDDB absent (code 0), 0.55 V, from the 10 ns ramp | at most 50 ns | 18.1 ns | ss_cold | 13.4 to 18.1 ns | met |
+| Boosted start, VDDB absent, 0.55 V, from the operating point | at most 50 ns | 6.9 ns | ss_cold | 3.0 to 6.9 ns | met |
+| Peak device voltage, VDDB absent, BODY forward biased, each corner's VDDC | at most 1.95 V | 1.837 V | ff_hot | 1.075 to 1.837 V | met |
+| Start with VDDB absent (code 0), 0.6 V | at most 50 ns | 14.2 ns | ss_cold | 12.6 to 14.2 ns | met |
+| Smallest amplitude after VDDB at 40 ns and code 31 at 60 ns | at least 0.4 V | 0.890 V | ss_cold | 0.890 to 1.067 V | met |
+| Tank cycles per F8 cycle after that sequence | 7.99 to 8.01 | 7.9988 | ss_cold | 7.9988 to 8.0000 | met |
+| Restart t90 after a burst ends and VDDC falls | at most 50 ns | 15.4 ns | ss_cold | 12.6 to 15.4 ns | met |
+| Highest switch gate from the restart on | at most 0.3 V | 0.165 V | ss_cold | 0.056 to 0.165 V | met |
+| Peak device voltage, codes 0 and 31, each corner's VDDC | at most 1.95 V | 1.833 V | ff_hot | 1.069 to 1.833 V | met |
+| On-switch gate to channel, code 31 | at most 1.98 V | 1.729 V | ff_hot | 1.499 to 1.729 V | met |
+| Tank cycles per F8 cycle, 8 mismatch samples, code 0 | 7.99 to 8.01 | 7.9998 | ff_hot, sample 5 | 7.9998 to 8.0001 | met |
 
 Records outside CI (the Recorded runs note):
 
 | Record | Result | Run |
 |---|---|---|
-| Routes of the macro | TP 7.30 fF, TN 7.36 fF (0.06 fF apart), CT 33.8 fF, each carrier 42 fF | `make routes` on the layout of a710b47 |
-| Supply drop, pins to the blocks' rails | at most 3.6 mV on VSS, 4.0 mV on VDDB and 1.5 mV on VDDC over the corners | computed by hand from the drawn straps of a710b47, the kit's resistances and the core and buffer currents of single-corner runs |
-| Temperature drift of a part trimmed at tt, 27 C (code 10) | -135.6 ppm/C; +0.30% at 0 C, -0.65% at 70 C | `make drift` on the extracted macro, the circuit of a710b47 |
-| Crossings of the ranges, every block's shortest bench | every row held at the four crossings | `make crossings` on the extracted macro and blocks, the circuit of a710b47 |
-| 32-code sweep, model beside transistors | largest difference 0.41%, 0.23% and 0.60% (tt, ss_cold, ff_hot) | `make model-sweep` on the CI run above |
-| Trim yield, 1000 model parts a corner | 100% within 0.5% at each corner, every part on one code (11, 8 and 14) | `make model-fits`, `make trim-yield` on the six extracted blocks, the circuit of 8c62383 |
+| Lowest boosted start supply (VDDB absent, from the 10 ns ramp) | 0.48 V at tt, 0.52 V at ss_cold (0.50 V takes 75.2 ns; the aim was 0.50 V), 0.42 V at ff_hot; with the drawn gate resistance 0.48, 0.52 and 0.44 V | `make boost-margin` on the circuit of 917d502 |
+| Lowest VDDC through the power-up sequence (VDDB at 40 ns, code 31 at 60 ns) | 0.48 V at tt, 0.52 V at ss_cold, 0.44 V at ff_hot, each the lowest boosted start done by 40 ns | `make hold` on the circuit of 917d502 |
+| BODY and the currents of its network and of the vertical npn | BODY 0.27 to 0.31 V in DC at 0.55 V (0.33 to 0.35 V at each corner's own VDDC, 0.330 V at ff_hot and 0.9 V); network 2.1 to 2.8 uA at 0.55 V and 5.65 uA at ff_hot, 0.9 V; vertical npn at most 2.8 nA of collector and 0.3 nA of base current | `make boost-body` on the CI run above |
+| Routes of the macro | TP 7.33 fF, TN 7.48 fF (0.16 fF apart), CT 34.3 fF, each carrier 42 fF | `make routes` on the layout of 917d502 |
+| Supply drop, pins to the blocks' rails | at most 3.6 mV on VSS, 4.0 mV on VDDB and 1.5 mV on VDDC over the corners | computed by hand from the drawn straps of a710b47, the kit's resistances and the core and buffer currents of single-corner runs; not redone for the start-boost network, which draws at most a few uA from VDDC |
+| Temperature drift of a part trimmed at tt, 27 C (code 10) | -135.6 ppm/C; +0.30% at 0 C, -0.65% at 70 C | `make drift` on the extracted macro, the circuit of a710b47 (before the start-boost mode; not rerun) |
+| Crossings of the ranges, every block's shortest bench | every row held at the four crossings | `make crossings` on the extracted macro and blocks, the circuit of a710b47 (not rerun) |
+| 32-code sweep, model beside transistors | largest difference 0.40%, 0.18% and 0.56% (tt, ss_cold, ff_hot) | `make model-sweep` on the CI run above |
+| Trim yield, 1000 model parts a corner | 100% within 0.5% at each corner, every part on one code (11, 8 and 14) | `make model-fits`, `make trim-yield` on the six extracted blocks, the circuit of 8c62383 (not rerun) |
 
 The verdicts of that run are SIGNOFF PASS on `signoff/macro.toml` (the assembled macro: no DRC
 error in KLayout's deck or Magic's full rules, a matched LVS, the LEF check passed and
@@ -73,28 +79,31 @@ error in KLayout's deck or Magic's full rules, a matched LVS, the LEF check pass
 `div4.toml`, `feed.toml` and `trim.toml` (each with a clean DRC and a matched LVS), and SIGNOFF
 OPEN on `signoff/dublo.toml`. Two items stay open in `signoff/pending`:
 
-- `start_margin` is unmet after three recorded attempts (73.6 ns at 0.57 V on the extracted
-  macro). The core power limit at tt bounds the feed resistor and the tank capacitance bounds the
-  pair, while the binding start at 0.6 V is met at every corner with mismatch.
-- The model's first planted fault, `msb_switch_quarter_width`, reaches only 0.95% at ff_hot on the
-  extracted macro against the 1% it must pass, and stays in as a listed miss. The fault
-  `msb_switch_lsb_size` (the MSB switch at the LSB's size) moves the model row to 1.36% at ff_hot
-  and is caught.
+- `start_margin` is unmet after three recorded attempts (75.0 ns at 0.57 V with VDDB up, the
+  normal mode). The core power limit at tt bounds the feed resistor and the tank capacitance bounds
+  the pair. Every start in the tag happens with VDDB absent, where the start-boost mode starts at
+  0.55 V in 18.1 ns at ss_cold (`boost_start`).
+- The model's first planted fault, `msb_switch_quarter_width`, moves the model row only to 0.90%
+  at ff_hot on the extracted macro, under the 1% it must pass, and stays in as a listed miss. The fault `msb_switch_lsb_size` (the MSB
+  switch at the LSB's size) moves the model row to 1.33% at ff_hot and is caught.
 
 Every other planted fault was caught in the same run: `own_drain_coupling` (the core stops
 oscillating), `off_bias_on_vddb` (2.66 V of device stress at ff_hot against 1.95 V), `msb_plate`
-(LVS of the core), `trim_pins_crossed` (LVS of the macro) and `div2_slave_same_phase` (a ratio of
-0.99 at tt against 1.99). The drawn gate resistance of the pair (3.7 ohm a device) is in no netlist
-(Recorded runs, Gate resistance). The phase-noise figure is an estimate from `.noise` at the
-operating point, not a periodic noise analysis. The datasheet (`doc/datasheet.md`, `make
-datasheet`) gives every row with its minimum, typical and maximum, the pins with their positions,
-the power-up sequence, the drift and the curves, from the same run.
+(LVS of the core), `trim_pins_crossed` (LVS of the macro), `div2_slave_same_phase` (a ratio of
+0.99 at tt against 1.99) and `pwell_taps_on_vss` (the pair's p-well taps on VSS: the boosted start
+at 0.55 V gives no start at ss_cold within its 80 ns run). The drawn gate resistance of the pair
+(3.7 ohm a device) is in no netlist (Recorded runs, Gate resistance), nor is the vertical npn of
+the pair's sources, p-well and deep n-well, booked by hand (Recorded runs, Start-boost mode). The
+phase-noise figure is an estimate from `.noise` at the operating point, not a periodic noise
+analysis. The datasheet (`doc/datasheet.md`, `make datasheet`) gives every row with its minimum,
+typical and maximum, the pins with their positions, the modes, the power-up sequence with BODY,
+the drift and the curves, from the same run.
 
 ## The macro
 
 ![dublo](doc/dublo_layout.png)
 
-The macro is 117.84 um wide and 270.17 um high (0.0318 mm2, `make layout` on the circuit of the CI
+The macro is 120.95 um wide and 272.17 um high (0.0329 mm2, `make layout` on the circuit of the CI
 run above), drawn by `layout/dublo.tcl` from the six block layouts. The pin positions below are
 read from `lef/dublo.lef` of that run. The coil edge is the top: TP, CT and TN on metal 5, the core centred under them
 and a tank buffer on each side, mirrored about the core's centre line, each fed straight from its
@@ -159,7 +168,8 @@ assembles them, and every whole-circuit bench runs on the whole extracted macro.
    CT ---- coil centre tap (off-macro, 9 nH differential, Q = 10)
           +----+----+
    TP ----+---------+---- TN
-   |  dublo_core ..... nfet_01v8_lvt pair, 5-bit MIM bank with its switches
+   |  dublo_core ..... nfet_01v8_lvt pair in its own p-well (BODY) in a deep n-well, 5-bit MIM bank
+   |                   with its switches, and the start-boost network that biases BODY while VDDB is absent
    |  dublo_trim ..... bit drivers (TRIM[4:0] at VDDB levels), off-state bias on VDDC
    |                     |
  dublo_buffer         dublo_buffer ...... VDDB 1.62 to 1.98 V
@@ -182,13 +192,13 @@ and the areas, wiring and verdicts from the CI run above.
 
 | Block | Drawn size | Area | Extracted wiring | Configuration |
 |---|---|---|---|---|
-| dublo_core | 70.6 x 82.8 um | 5885 um2 | 401 fF | `signoff/core.toml`, PASS |
+| dublo_core | 73.7 x 84.8 um | 6291 um2 | 687 fF | `signoff/core.toml`, PASS |
 | dublo_feed | 68.9 x 104.5 um | 7246 um2 | 509 fF | `signoff/feed.toml`, PASS |
 | dublo_buffer | 21.0 x 30.9 um | 652 um2 | 39 fF | `signoff/buffer.toml`, PASS |
 | dublo_div2 | 19.7 x 42.9 um | 863 um2 | 89 fF | `signoff/div2.toml`, PASS |
 | dublo_div4 | 16.6 x 8.9 um | 150 um2 | 28 fF | `signoff/div4.toml`, PASS |
 | dublo_trim | 37.9 x 11.8 um | 449 um2 | 56 fF | `signoff/trim.toml`, PASS |
-| dublo, the macro | 117.8 x 270.2 um | 31837 um2 | 1510 fF | `signoff/macro.toml`, PASS |
+| dublo, the macro | 121.0 x 272.2 um | 32919 um2 | 1810 fF | `signoff/macro.toml`, PASS |
 
 - dublo_core: the pair (38 fingers of 5 um a device, L = 0.3 um) runs along the top with a dummy at
   each end, in a p-well of its own (BODY) with a tap ring, inside a deep n-well whose n-well ring
@@ -252,8 +262,9 @@ part stands in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 - Main job: `make check` runs the tests, compiles the model, draws the six blocks and the macro,
   and runs `signoff run signoff/dublo.toml` whole on the extracted macro, the model bench included.
-  Beside it, on two cores, it runs `signoff/macro.toml` (DRC, LVS, extraction, the LEF check and
-  the macro's row) and each drawn block's own configuration.
+  Once its rows are done, beside its planted faults and on three cores, it runs `signoff/macro.toml`
+  (DRC, LVS, extraction, the LEF check and the macro's row) and each drawn block's own
+  configuration.
 - CI runs `.ci/run`, which installs numpy, scipy and pytest (and gnuplot where it is missing), runs
   `make check` and then `make datasheet` from that run, prints `signoff/pending` and fails on
   `SIGNOFF FAIL` or any failed step.

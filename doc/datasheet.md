@@ -1,6 +1,6 @@
 # DUBLO datasheet
 
-DUBLO is a trimmed 2.44 GHz LC oscillator hard macro for SKY130. A tail-less cross-coupled nfet_01v8_lvt pair is fed through the centre tap of an external differential coil, and a 5-bit MIM bank with NMOS switches, driven by static trim pins, trims the frequency. An AC-coupled inverter buffer on each side gives the carrier on CLKP and CLKN, and a CML divide-by-2 and a TSPC divide-by-4 give F8 = f/8 for the tester. The core starts from a harvester rail, VDDC (0.6 to 0.9 V). The buffers and dividers use VDDB (1.62 to 1.98 V), which a regulator brings up later. The temperature range is 0 to 70 C. The six blocks are drawn and assembled into one macro, `dublo`.
+DUBLO is a trimmed 2.44 GHz LC oscillator hard macro for SKY130. A tail-less cross-coupled nfet_01v8_lvt pair is fed through the centre tap of an external differential coil, and a 5-bit MIM bank with NMOS switches, driven by static trim pins, trims the frequency. An AC-coupled inverter buffer on each side gives the carrier on CLKP and CLKN, and a CML divide-by-2 and a TSPC divide-by-4 give F8 = f/8 for the tester. The core starts from a harvester rail, VDDC (0.6 to 0.9 V). The buffers and dividers use VDDB (1.62 to 1.98 V), which a regulator brings up later. The temperature range is 0 to 70 C. The six blocks are drawn and assembled into one macro, `dublo`. While VDDB is absent the pair's body is forward biased (the start-boost mode), so every start in the tag, before the regulator is up, has margin below the rail.
 
 ## Block diagram
 
@@ -39,30 +39,41 @@ DUBLO is a trimmed 2.44 GHz LC oscillator hard macro for SKY130. A tail-less cro
 
 ## Outline and pins
 
-The macro is 117.840 um wide and 270.170 um high, 0.031837 mm2, as its LEF `lef/dublo.lef` gives it. Each pin is placed by the edge of the outline that it touches and the centre of its shape along that edge, in um from the lower-left corner (x on the top and bottom edges, y on the left and right). A pin that touches two edges, such as a strap across the macro or a pin in a corner, is given on each.
+The macro is 120.950 um wide and 272.170 um high, 0.032919 mm2, as its LEF `lef/dublo.lef` gives it. Each pin is placed by the edge of the outline that it touches and the centre of its shape along that edge, in um from the lower-left corner (x on the top and bottom edges, y on the left and right). A pin that touches two edges, such as a strap across the macro or a pin in a corner, is given on each.
 
 | Pin | Edge | Layer | Centre along the edge (um) |
 |---|---|---|---|
-| TP | top | met5 | 32.210 |
-| TN | top | met5 | 85.630 |
-| CT | top | met5 | 58.920 |
+| TP | top | met5 | 33.765 |
+| TN | top | met5 | 87.185 |
+| CT | top | met5 | 60.475 |
 | TRIM0 | left | met2 | 157.960 |
 | TRIM1 | left | met2 | 157.160 |
 | TRIM2 | left | met2 | 156.360 |
 | TRIM3 | left | met2 | 155.560 |
 | TRIM4 | left | met2 | 154.760 |
 | CLKP | bottom | met3 | 0.550 |
-| CLKN | bottom | met3 | 117.290 |
-| F8 | bottom | met3 | 108.390 |
+| CLKN | bottom | met3 | 120.400 |
+| F8 | bottom | met3 | 109.945 |
 | VDDC | left and right | met4 | 151.560 on the left, 151.560 on the right |
 | VDDB | bottom | met5 | 11.900 |
 | VSS | bottom and left | met5 | 4.150 on the bottom, 0.920 on the left |
 
+## Modes
+
+The pair sits in a p-well of its own (BODY) inside a deep n-well whose ring is on VDDC. VDDB alone sets the mode: there is no mode pin.
+
+| VDDB | Mode | Pair body (BODY) | Used for | Rows |
+|---|---|---|---|---|
+| absent | start boost | forward biased by a divider from VDDC (0.58 of it) with two LVT clamps and two lift MIMs from VDDC, about 0.26 to 0.34 V | every start and restart, before the regulator is up; no carrier leaves the macro | `boost_start`, `boost_start_slow`, `boost_stress`, `start_vddb_absent`, `restart` |
+| up | normal | VSS, through an nfet gated by VDDB | the trimmed transmit state | every other row |
+
+The figures of BODY, the network's current and the booked current of the vertical npn (the pair's sources, the p-well and the deep n-well, which no extracted netlist holds) are in the records (Start-boost mode).
+
 ## Power-up sequence
 
-1. VDDC comes up first. With VDDB absent every trim switch is off, so the bank sits at code 0 and the core starts on its own (`start_vddb_absent` below).
-2. VDDB comes up, then the trim code is applied while the core runs (`sequence_amplitude` and `sequence_divider`).
-3. When VDDB falls at the end of a burst, the gate keeper of each bit, gated from VDDC, pulls the switch gate to VSS, so the switches stay off and the next start is again at code 0 (`restart` and `restart_gate`).
+1. VDDC comes up first. With VDDB absent every trim switch is off, so the bank sits at code 0, the pair's body is forward biased and the core starts on its own (`start_vddb_absent` at 0.6 V, `boost_start` at 0.55 V below).
+2. VDDB comes up. Its nfet empties BODY within a few nanoseconds, and the core runs in the normal mode. Then the trim code is applied while the core runs (`sequence_amplitude` and `sequence_divider`). With VDDB at 40 ns and the code at 60 ns, the lowest VDDC that keeps 0.4 V of amplitude through both steps is 0.48 V at tt, 0.52 V at ss_cold, 0.44 V at ff_hot (`make hold`, `doc/records/hold_summary.csv`): the boosted start must be done before VDDB comes up. Below it the transmitter waits for the rail.
+3. When VDDB falls at the end of a burst, the gate keeper of each bit, gated from VDDC, pulls the switch gate to VSS, so the switches stay off and the next start is again at code 0 (`restart` and `restart_gate`). BODY rises again through its network, which only raises the amplitude.
 
 ## Electrical characteristics
 
@@ -71,40 +82,44 @@ Min and max are over the corners (and the mismatch samples where the row has the
 | Figure | Min | Typ | Max | Unit | Limit | Measured at | Netlist | Status |
 |---|---|---|---|---|---|---|---|---|
 | **Frequency and trim** | | | | | | | | |
-| Frequency at code 16 before trim (`typical`) | 2.3968 | 2.3968 | 2.3968 | GHz | at least 2.38, at most 2.5 | tt | the extracted macro | met |
-| Error from the target after the production trim (`trimmed`) | -0.0774 | -0.0774 | 0.0583 | % | at least -0.5, at most 0.5 | 3 corners | the extracted macro | met |
-| Untrimmed spread, error from the target at code 16 (`untrimmed`) | -2.9805 | -1.7724 | -0.633 | % | no limit | 3 corners | the extracted macro | reported, no limit (stretch) |
-| Largest step between adjacent codes (`step`) | 0.32109 | 0.41692 | 0.53449 | % | at most 0.6 | 3 corners | the extracted macro | met |
-| Smallest step between adjacent codes (`monotonic`) | 0.16484 | 0.22001 | 0.27372 | % | at least 0.05 | 3 corners | the extracted macro | met |
-| Step from code 15 to 16, drawn trim drivers (`carry_step`) | 0.1762 | 0.23737 | 0.30927 | % | at least 0.05, at most 0.6 | 3 corners | extracted dublo_trim, other blocks schematic | met |
-| Fractional code at which the sweep crosses the target (`range`) | 8.2294 | 9.8622 | 12.948 | code | at least 1, at most 30 | 3 corners | the extracted macro | met |
-| Pushing, largest magnitude of df/dVDDC at code 16 (`pushing`) | 19.208 | 19.208 | 19.208 | MHz/V | at most 200 | tt | the extracted macro | met |
+| Frequency at code 16 before trim (`typical`) | 2.3905 | 2.3905 | 2.3905 | GHz | at least 2.38, at most 2.5 | tt | the extracted macro | met |
+| Error from the target after the production trim (`trimmed`) | -0.1777 | -0.0351 | -0.0351 | % | at least -0.5, at most 0.5 | 3 corners | the extracted macro | met |
+| Untrimmed spread, error from the target at code 16 (`untrimmed`) | -3.1697 | -2.0271 | -0.9183 | % | no limit | 3 corners | the extracted macro | reported, no limit (stretch) |
+| Largest step between adjacent codes (`step`) | 0.31633 | 0.41207 | 0.52562 | % | at most 0.6 | 3 corners | the extracted macro | met |
+| Smallest step between adjacent codes (`monotonic`) | 0.16312 | 0.21756 | 0.27083 | % | at least 0.05 | 3 corners | the extracted macro | met |
+| Step from code 15 to 16, drawn trim drivers (`carry_step`) | 0.17622 | 0.23513 | 0.30315 | % | at least 0.05, at most 0.6 | 3 corners | extracted dublo_trim, other blocks schematic | met |
+| Fractional code at which the sweep crosses the target (`range`) | 7.7409 | 8.9937 | 11.672 | code | at least 1, at most 30 | 3 corners | the extracted macro | met |
+| Pushing, largest magnitude of df/dVDDC at code 16 (`pushing`) | 29.159 | 29.159 | 29.159 | MHz/V | at most 200 | tt | the extracted macro | met |
 | **Start-up** | | | | | | | | |
-| Start-up t90, code 31, mismatch samples (`startup`) | 13.591 | 16 | 25.093 | ns | at most 50 | 3 corners, 8 samples each, VDDC 0.6 V | the extracted macro | met |
-| Start-up t90 of the drawn core, code 31 (`core_startup`) | 13.581 | 15.777 | 24.221 | ns | at most 50 | 3 corners, VDDC 0.6 V | extracted dublo_core, other blocks schematic | met |
-| Start-up t90 of the assembled macro, code 31 (`macro_startup`) | 13.594 | 16.207 | 24.66 | ns | at most 50 | 3 corners, VDDC 0.6 V | the extracted macro | met |
-| Start-up t90 with VDDB absent (code 0) (`start_vddb_absent`) | 12.955 | 14.486 | 18.761 | ns | at most 50 | 3 corners, VDDC 0.6 V | the extracted macro | met |
-| Restart t90 after a burst ends and VDDC falls (`restart`) | 12.956 | 14.488 | 18.772 | ns | at most 50 | 3 corners, VDDC 0.6 V | the extracted macro | met |
-| Highest switch gate from the restart on (`restart_gate`) | 0.05942 | 0.05942 | 0.16714 | V | at most 0.3 | 3 corners, VDDC 0.6 V | the extracted macro | met |
-| Start margin, t90 below the 0.6 V start, code 31 (`start_margin`) | 73.639 | — | 73.639 | ns | at most 50 | ss_cold, VDDC 0.57 V | the extracted macro | unmet |
+| Start-up t90, code 31, mismatch samples (`startup`) | 13.602 | 16.165 | 25.113 | ns | at most 50 | 3 corners, 8 samples each, VDDC 0.6 V | the extracted macro | met |
+| Start-up t90 of the drawn core, code 31 (`core_startup`) | 13.591 | 16.204 | 24.645 | ns | at most 50 | 3 corners, VDDC 0.6 V | extracted dublo_core, other blocks schematic | met |
+| Start-up t90 of the assembled macro, code 31 (`macro_startup`) | 13.604 | 16.216 | 25.112 | ns | at most 50 | 3 corners, VDDC 0.6 V | the extracted macro | met |
+| Start-up t90 with VDDB absent (code 0) (`start_vddb_absent`) | 12.635 | 13.015 | 14.191 | ns | at most 50 | 3 corners, VDDC 0.6 V | the extracted macro | met |
+| Restart t90 after a burst ends and VDDC falls (`restart`) | 12.612 | 13.38 | 15.351 | ns | at most 50 | 3 corners, VDDC 0.6 V | the extracted macro | met |
+| Highest switch gate from the restart on (`restart_gate`) | 0.056221 | 0.056221 | 0.1647 | V | at most 0.3 | 3 corners, VDDC 0.6 V | the extracted macro | met |
+| Start margin, t90 below the 0.6 V start, code 31 (`start_margin`) | 75.024 | — | 75.024 | ns | at most 50 | ss_cold, VDDC 0.57 V | the extracted macro | unmet |
+| **Start-boost mode** | | | | | | | | |
+| Start-up t90 with VDDB absent at 0.55 V, from the 10 ns ramp (`boost_start`) | 13.374 | 14.544 | 18.095 | ns | at most 50 | 3 corners, VDDC 0.55 V | the extracted macro | met |
+| Start-up t90 with VDDB absent at 0.55 V, from the operating point (`boost_start_slow`) | 2.9818 | 4.1476 | 6.9082 | ns | at most 50 | 3 corners, VDDC 0.55 V | the extracted macro | met |
+| Peak device voltage with VDDB absent, BODY forward biased (`boost_stress`) | 1.0748 | 1.3355 | 1.8365 | V | at most 1.95 | 3 corners | the extracted macro | met |
 | **Amplitude** | | | | | | | | |
-| Differential peak tank amplitude, code 31 (`amplitude`) | 0.97493 | 1.0279 | 1.0765 | V | at least 0.4 | 3 corners, VDDC 0.6 V | the extracted macro | met |
-| Oscillation sustained at 0.5 V, differential peak (`sustain_0v5`) | 0.82128 | 0.82128 | 0.82128 | V | at least 0.1 | tt, VDDC 0.5 V | the extracted macro | met (stretch) |
+| Differential peak tank amplitude, code 31 (`amplitude`) | 0.98036 | 1.0326 | 1.0806 | V | at least 0.4 | 3 corners, VDDC 0.6 V | the extracted macro | met |
+| Oscillation sustained at 0.5 V, differential peak (`sustain_0v5`) | 0.82528 | 0.82528 | 0.82528 | V | at least 0.1 | tt, VDDC 0.5 V | the extracted macro | met (stretch) |
 | **Power-up sequence** | | | | | | | | |
-| Smallest amplitude after VDDB and the code come up (`sequence_amplitude`) | 0.88153 | 0.98119 | 1.0597 | V | at least 0.4 | 3 corners, VDDC 0.6 V | the extracted macro | met |
-| Tank cycles per F8 cycle after that sequence (`sequence_divider`) | 7.998 | 7.9998 | 8 | — | at least 7.99, at most 8.01 | 3 corners, VDDC 0.6 V | the extracted macro | met |
+| Smallest amplitude after VDDB and the code come up (`sequence_amplitude`) | 0.89026 | 0.99711 | 1.0668 | V | at least 0.4 | 3 corners, VDDC 0.6 V | the extracted macro | met |
+| Tank cycles per F8 cycle after that sequence (`sequence_divider`) | 7.9988 | 7.9998 | 8 | — | at least 7.99, at most 8.01 | 3 corners, VDDC 0.6 V | the extracted macro | met |
 | **Power** | | | | | | | | |
-| VDDC power (core) (`core_power`) | 1.3058 | 1.3058 | 1.3058 | mW | at most 1.4 | tt | the extracted macro | met |
-| VDDC power through the drawn feed, from the operating point (`core_power`) | 1.2322 | 1.2322 | 1.2322 | mW | at most 1.4 | tt | extracted dublo_feed, other blocks schematic | met |
-| Total power, VDDC and VDDB (`total_power`) | 5.2687 | 5.2687 | 5.2687 | mW | at most 7.5 | tt | the extracted macro | met |
+| VDDC power (core) (`core_power`) | 1.3136 | 1.3136 | 1.3136 | mW | at most 1.4 | tt | the extracted macro | met |
+| VDDC power through the drawn feed, from the operating point (`core_power`) | 1.2394 | 1.2394 | 1.2394 | mW | at most 1.4 | tt | extracted dublo_feed, other blocks schematic | met |
+| Total power, VDDC and VDDB (`total_power`) | 5.2743 | 5.2743 | 5.2743 | mW | at most 7.5 | tt | the extracted macro | met |
 | **Phase noise** | | | | | | | | |
-| Phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) (`phase_noise`) | -128.41 | -126.18 | -124.59 | dBc/Hz | at most -105 | 3 corners | the extracted macro | met (stretch) |
+| Phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) (`phase_noise`) | -128.42 | -126.21 | -124.64 | dBc/Hz | at most -105 | 3 corners | the extracted macro | met (stretch) |
 | **Device stress** | | | | | | | | |
-| Peak device voltage, codes 0 and 31 (`stress`) | 1.0621 | 1.3279 | 1.8346 | V | at most 1.95 | 3 corners | the extracted macro | met |
-| On-switch gate to channel, code 31 (`switch_drive`) | 1.4982 | 1.6493 | 1.7306 | V | at most 1.98 | 3 corners | the extracted macro | met |
+| Peak device voltage, codes 0 and 31 (`stress`) | 1.0687 | 1.33 | 1.833 | V | at most 1.95 | 3 corners | the extracted macro | met |
+| On-switch gate to channel, code 31 (`switch_drive`) | 1.4994 | 1.6488 | 1.7293 | V | at most 1.98 | 3 corners | the extracted macro | met |
 | **Divider** | | | | | | | | |
 | Tank cycles per F8 cycle, code 0 (`divider`) | 8 | 8 | 8 | — | at least 7.99, at most 8.01 | 3 corners | the extracted macro | met |
-| Tank cycles per F8 cycle, code 0, mismatch samples (`divider_mismatch`) | 8 | 8 | 8.0005 | — | at least 7.99, at most 8.01 | 3 corners, 8 samples each | the extracted macro | met |
+| Tank cycles per F8 cycle, code 0, mismatch samples (`divider_mismatch`) | 7.9998 | 8 | 8.0001 | — | at least 7.99, at most 8.01 | 3 corners, 8 samples each | the extracted macro | met |
 | Drawn divide-by-2 alone, input cycles per output cycle at 2.6 GHz (`div2_ratio`) | 2 | 2 | 2 | — | at least 1.99, at most 2.01 | 3 corners | extracted dublo_div2, other blocks schematic | met |
 | Drawn divide-by-4 alone, input cycles per output cycle at 1.3 GHz (`div4_ratio`) | 4 | 4 | 4 | — | at least 3.99, at most 4.01 | 3 corners | extracted dublo_div4, other blocks schematic | met |
 | **Buffer** | | | | | | | | |
@@ -112,11 +127,11 @@ Min and max are over the corners (and the mismatch samples where the row has the
 | Phase margin of the drawn buffer alone (`buffer_phase_margin`) | 65.245 | 77.414 | 87.227 | deg | at least 45 | 3 corners | extracted dublo_buffer, other blocks schematic | met |
 | Buffer bias settling after the VDDB ramp (`buffer_bias_start`) | 0 | 0.65476 | 2.3693 | ns | at most 100 | 3 corners | extracted dublo_buffer alone | met |
 | **Model** | | | | | | | | |
-| Verilog-A model against the transistors, largest frequency error (`model`) | 0.2246 | 0.4143 | 0.5952 | % | at most 1 | 3 corners | model against the extracted macro | met |
+| Verilog-A model against the transistors, largest frequency error (`model`) | 0.175 | 0.4037 | 0.5601 | % | at most 1 | 3 corners | model against the extracted macro | met |
 
-Run: the CI run of commit 870075e (.ci/run on a clean clone, 2026-12-26). Verdicts of that run: `signoff/dublo.toml` SIGNOFF OPEN, `signoff/core.toml` SIGNOFF PASS, `signoff/buffer.toml` SIGNOFF PASS, `signoff/div2.toml` SIGNOFF PASS, `signoff/div4.toml` SIGNOFF PASS, `signoff/feed.toml` SIGNOFF PASS, `signoff/trim.toml` SIGNOFF PASS, `signoff/macro.toml` SIGNOFF PASS.
+Run: the CI run of commit 3183723 (.ci/run on a clean clone, 2026-12-26). Verdicts of that run: `signoff/dublo.toml` SIGNOFF OPEN, `signoff/core.toml` SIGNOFF PASS, `signoff/buffer.toml` SIGNOFF PASS, `signoff/div2.toml` SIGNOFF PASS, `signoff/div4.toml` SIGNOFF PASS, `signoff/feed.toml` SIGNOFF PASS, `signoff/trim.toml` SIGNOFF PASS, `signoff/macro.toml` SIGNOFF PASS.
 
-`start_margin` is unmet: 73.639 ns (ss_cold stop_ns=160 vdd=0.57) against at most 50.
+`start_margin` is unmet: 75.024 ns (ss_cold stop_ns=160 vdd=0.57) against at most 50.
 
 What each row measures:
 
@@ -135,6 +150,9 @@ What each row measures:
 - `restart` (`signoff/dublo.toml`): t90 from the start of the 10 ns restart ramp at 100 ns, 1 uA 1 ns kick into TP at its end. Before it, a burst at code 31 ends with VDDB and the trim pins falling at 50 ns and VDDC falling to 0 V at 70 ns
 - `restart_gate` (`signoff/dublo.toml`): Highest trim-switch gate (G0 to G4) from the start of the restart ramp on. The limit is half the lowest threshold of the switches (nfet_01v8, l = 0.15, 0.61 V by 100 nA W/L at ff_hot), where the MSB switch with its channel at VSS passes under 0.1 uA at 0.1 V drain
 - `start_margin` (`signoff/dublo.toml`): Start-up t90 at ss_cold with VDDC = 0.57 V, code 31, from the start of the 10 ns ramp, in a 160 ns run
+- `boost_start` (`signoff/dublo.toml`): Start-up t90 with VDDB absent (code 0) at VDDC = 0.55 V, from the start of the 10 ns ramp, 1 uA 1 ns kick into TP at its end
+- `boost_start_slow` (`signoff/dublo.toml`): Start-up t90 with VDDB absent (code 0) at VDDC = 0.55 V from the operating point, a rail too slow to lift BODY through the deep n-well or the lift MIMs, 1 uA 1 ns kick into TP when the run starts, counted from the kick
+- `boost_stress` (`signoff/dublo.toml`): Peak |VDS|, |VGD| and |VGS| of the pair and of every trim switch (all off) with VDDB absent and BODY forward biased, from the operating point, each corner's own VDDC
 - `amplitude` (`signoff/dublo.toml`): Differential peak tank amplitude in steady oscillation, VDDC = 0.6 V, VDDB on, trim code 31
 - `sustain_0v5` (`signoff/dublo.toml`): Differential peak tank amplitude after 200 ns at VDDC = 0.5 V
 - `sequence_amplitude` (`signoff/dublo.toml`): Smallest differential peak over the cycles after the code steps from 0 to 31 at 60 ns, with VDDC up from 0 ns and VDDB from 40 ns
@@ -170,33 +188,39 @@ Run: `make drift` on the extracted macro, recorded in `doc/records/drift.csv`.
 
 ### Start-up
 
-![Start-up at ss_cold and VDDC 0.6 V](datasheet_startup.png)
+![Start-up at ss_cold, normal and boosted](datasheet_startup.png)
 
-Tank voltage from the start of the VDDC ramp at ss_cold, 0 C, VDDC 0.6 V, code 31, no mismatch: t90 24.66 ns, amplitude 0.97493 V. Run: the CI run of commit 870075e (.ci/run on a clean clone, 2026-12-26), the start-up bench of the amplitude row.
+Tank voltage (least and greatest over 0.5 ns) from the start of the VDDC ramp at ss_cold, 0 C, no mismatch. Normal mode, VDDB up, VDDC 0.6 V, code 31: t90 25.112 ns, amplitude 0.98036 V (the start-up bench of the amplitude row). Start-boost mode, VDDB absent, VDDC 0.55 V, code 0: t90 18.095 ns, amplitude 0.95816 V (the bench of the boost_start row). Run: the CI run of commit 3183723 (.ci/run on a clean clone, 2026-12-26).
+
+### Power-up sequence
+
+![Power-up sequence at ss_cold with BODY](datasheet_power_up.png)
+
+The power-up sequence at ss_cold, 0 C, VDDC 0.6 V from 0 ns: VDDB rises at 40 ns and empties BODY, and the code steps from 0 to 31 at 60 ns. Smallest peak after the step 0.89026 V. BODY and VDDB are averaged over 0.5 ns. Run: the CI run of commit 3183723 (.ci/run on a clean clone, 2026-12-26), the bench of the sequence rows.
 
 ### Frequency against trim code
 
 ![Frequency against trim code](datasheet_sweep.png)
 
-Transistors (solid) from the sweep bench at each corner, and the model (dashed) from `doc/records/model_sweep.csv`, with the 2.44 GHz target. A higher code adds capacitance and lowers the frequency. Run: the CI run of commit 870075e (.ci/run on a clean clone, 2026-12-26), and the model sweep of its fit (`make model-sweep`).
+Transistors (solid) from the sweep bench at each corner, and the model (dashed) from `doc/records/model_sweep.csv`, with the 2.44 GHz target. A higher code adds capacitance and lowers the frequency. Run: the CI run of commit 3183723 (.ci/run on a clean clone, 2026-12-26), and the model sweep of its fit (`make model-sweep`).
 
 | Corner | Netlist | Code 0 (GHz) | Code 31 (GHz) | Largest step (%) | Smallest step (%) | Crossing code |
 |---|---|---|---|---|---|---|
-| tt | transistors | 2.5273 | 2.3004 | 0.417 | 0.220 | 9.86 |
-| tt | model | 2.5377 | 2.3057 | 0.429 | 0.213 | 10.71 |
-| tt | model error (%) | +0.414 | +0.230 |  |  | largest 0.414 at code 0 |
-| ss_cold | transistors | 2.5368 | 2.2482 | 0.534 | 0.274 | 8.23 |
-| ss_cold | model | 2.5362 | 2.2533 | 0.523 | 0.267 | 8.32 |
-| ss_cold | model error (%) | -0.024 | +0.226 |  |  | largest 0.226 at code 31 |
-| ff_hot | transistors | 2.5218 | 2.3509 | 0.321 | 0.165 | 12.95 |
-| ff_hot | model | 2.5368 | 2.3495 | 0.351 | 0.168 | 13.98 |
-| ff_hot | model error (%) | +0.598 | -0.059 |  |  | largest 0.598 at code 0 |
+| tt | transistors | 2.5193 | 2.2955 | 0.412 | 0.218 | 8.99 |
+| tt | model | 2.5295 | 2.2997 | 0.426 | 0.212 | 9.76 |
+| tt | model error (%) | +0.404 | +0.184 |  |  | largest 0.404 at code 0 |
+| ss_cold | transistors | 2.5293 | 2.2451 | 0.526 | 0.271 | 7.74 |
+| ss_cold | model | 2.5299 | 2.2490 | 0.520 | 0.265 | 7.83 |
+| ss_cold | model error (%) | +0.024 | +0.176 |  |  | largest 0.176 at code 31 |
+| ff_hot | transistors | 2.5139 | 2.3447 | 0.316 | 0.163 | 11.67 |
+| ff_hot | model | 2.5280 | 2.3426 | 0.350 | 0.167 | 12.51 |
+| ff_hot | model error (%) | +0.563 | -0.090 |  |  | largest 0.563 at code 0 |
 
 ### Pushing
 
 ![Frequency against VDDC](datasheet_pushing.png)
 
-Frequency against VDDC at tt, code 16, from the pushing bench. Run: the CI run of commit 870075e (.ci/run on a clean clone, 2026-12-26).
+Frequency against VDDC at tt, code 16, from the pushing bench. Run: the CI run of commit 3183723 (.ci/run on a clean clone, 2026-12-26).
 
 ### Trim yield
 
@@ -216,15 +240,15 @@ Each block is drawn by its own Magic script from the kit's device generators (`l
 
 | Block | Contents | Area (um2) | Wiring (fF) | Configuration | Verdict |
 |---|---|---|---|---|---|
-| dublo_core | cross-coupled pair and 5-bit MIM bank with its switches and bias resistors | 5885 | 400.89 | `signoff/core.toml` | SIGNOFF PASS |
+| dublo_core | cross-coupled pair and 5-bit MIM bank with its switches and bias resistors | 6291.3 | 686.85 | `signoff/core.toml` | SIGNOFF PASS |
 | dublo_buffer | AC-coupled self-biased inverter buffer, three instances | 651.7 | 38.581 | `signoff/buffer.toml` | SIGNOFF PASS |
 | dublo_div2 | resistive-load CML master-slave divide-by-2 with its tail bias | 862.94 | 88.859 | `signoff/div2.toml` | SIGNOFF PASS |
 | dublo_div4 | two TSPC divide-by-2 flops and the F8 driver | 149.98 | 28.137 | `signoff/div4.toml` | SIGNOFF PASS |
 | dublo_feed | feed resistor and centre-tap decoupling | 7245.6 | 509.04 | `signoff/feed.toml` | SIGNOFF PASS |
 | dublo_trim | five bit drivers with gate keepers and off-state bias, and the channel divider | 448.64 | 55.645 | `signoff/trim.toml` | SIGNOFF PASS |
-| dublo | the six blocks assembled, with their routes, straps and pins | 31837 | 1509.8 | `signoff/macro.toml` | SIGNOFF PASS |
+| dublo | the six blocks assembled, with their routes, straps and pins | 32919 | 1810.1 | `signoff/macro.toml` | SIGNOFF PASS |
 
-Run: the CI run of commit 870075e (.ci/run on a clean clone, 2026-12-26). Area and wiring capacitance are from each configuration's LVS and extraction.
+Run: the CI run of commit 3183723 (.ci/run on a clean clone, 2026-12-26). Area and wiring capacitance are from each configuration's LVS and extraction.
 
 ![dublo_core](dublo_core_layout.png)
 
