@@ -781,7 +781,9 @@ for the boost rows. What was measured about the time:
   took 14.6 min then, 18.7 min in the run of 34e461c and 21.3 min in that of 3183723, more than
   the 10% above.
 
-Two changes were made for the second run: the block configurations wait for the rows of
+A third run, on 68af9db (the same circuit; the records' code and documents changed), took 53.4 min
+(2049 s of rows, 1125 s of faults) with the same table in every configuration; the datasheet in
+``doc/`` is that run's. Two changes were made for the second run: the block configurations wait for the rows of
 ``signoff/dublo.toml`` and then run beside its faults (they finished within the fault phase), and
 the model's faults come first in its list. The rows phase is bound by the CPU (about 250 CPU-min on
 8 cores), with the sweep, the longest run, starting only after the 27 start-up runs that the locked

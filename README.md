@@ -8,7 +8,8 @@ the rail.
 ## Results
 
 Every figure below comes from one run, `.ci/run` on a clean clone of commit 3183723 (2026-12-26,
-59.9 min wall on 8 cores, over the 45 min budget: Recorded runs, CI time), unless the row says otherwise. In that run every whole-circuit bench
+59.9 min wall on 8 cores, over the 45 min budget: Recorded runs, CI time), unless the row says otherwise.
+A third run, on 68af9db, gave the same tables in 53.4 min, and made the datasheet. In that run every whole-circuit bench
 simulates the assembled macro, extracted whole with its routes (capacitance only), and each drawn
 block's own row simulates that block extracted with the other blocks as schematics and the route
 estimates of `tb/routes.spice`. The corners are tt (27 C, VDDC 0.7 V, VDDB 1.8 V), ss_cold (0 C,

@@ -129,7 +129,7 @@ Min and max are over the corners (and the mismatch samples where the row has the
 | **Model** | | | | | | | | |
 | Verilog-A model against the transistors, largest frequency error (`model`) | 0.175 | 0.4037 | 0.5601 | % | at most 1 | 3 corners | model against the extracted macro | met |
 
-Run: the CI run of commit 3183723 (.ci/run on a clean clone, 2026-12-26). Verdicts of that run: `signoff/dublo.toml` SIGNOFF OPEN, `signoff/core.toml` SIGNOFF PASS, `signoff/buffer.toml` SIGNOFF PASS, `signoff/div2.toml` SIGNOFF PASS, `signoff/div4.toml` SIGNOFF PASS, `signoff/feed.toml` SIGNOFF PASS, `signoff/trim.toml` SIGNOFF PASS, `signoff/macro.toml` SIGNOFF PASS.
+Run: the CI run of commit 68af9db (.ci/run on a clean clone, 2026-12-26). Verdicts of that run: `signoff/dublo.toml` SIGNOFF OPEN, `signoff/core.toml` SIGNOFF PASS, `signoff/buffer.toml` SIGNOFF PASS, `signoff/div2.toml` SIGNOFF PASS, `signoff/div4.toml` SIGNOFF PASS, `signoff/feed.toml` SIGNOFF PASS, `signoff/trim.toml` SIGNOFF PASS, `signoff/macro.toml` SIGNOFF PASS.
 
 `start_margin` is unmet: 75.024 ns (ss_cold stop_ns=160 vdd=0.57) against at most 50.
 
@@ -190,19 +190,19 @@ Run: `make drift` on the extracted macro, recorded in `doc/records/drift.csv`.
 
 ![Start-up at ss_cold, normal and boosted](datasheet_startup.png)
 
-Tank voltage (least and greatest over 0.5 ns) from the start of the VDDC ramp at ss_cold, 0 C, no mismatch. Normal mode, VDDB up, VDDC 0.6 V, code 31: t90 25.112 ns, amplitude 0.98036 V (the start-up bench of the amplitude row). Start-boost mode, VDDB absent, VDDC 0.55 V, code 0: t90 18.095 ns, amplitude 0.95816 V (the bench of the boost_start row). Run: the CI run of commit 3183723 (.ci/run on a clean clone, 2026-12-26).
+Tank voltage (least and greatest over 0.5 ns) from the start of the VDDC ramp at ss_cold, 0 C, no mismatch. Normal mode, VDDB up, VDDC 0.6 V, code 31: t90 25.112 ns, amplitude 0.98036 V (the start-up bench of the amplitude row). Start-boost mode, VDDB absent, VDDC 0.55 V, code 0: t90 18.095 ns, amplitude 0.95816 V (the bench of the boost_start row). Run: the CI run of commit 68af9db (.ci/run on a clean clone, 2026-12-26).
 
 ### Power-up sequence
 
 ![Power-up sequence at ss_cold with BODY](datasheet_power_up.png)
 
-The power-up sequence at ss_cold, 0 C, VDDC 0.6 V from 0 ns: VDDB rises at 40 ns and empties BODY, and the code steps from 0 to 31 at 60 ns. Smallest peak after the step 0.89026 V. BODY and VDDB are averaged over 0.5 ns. Run: the CI run of commit 3183723 (.ci/run on a clean clone, 2026-12-26), the bench of the sequence rows.
+The power-up sequence at ss_cold, 0 C, VDDC 0.6 V from 0 ns: VDDB rises at 40 ns and empties BODY, and the code steps from 0 to 31 at 60 ns. Smallest peak after the step 0.89026 V. BODY and VDDB are averaged over 0.5 ns. Run: the CI run of commit 68af9db (.ci/run on a clean clone, 2026-12-26), the bench of the sequence rows.
 
 ### Frequency against trim code
 
 ![Frequency against trim code](datasheet_sweep.png)
 
-Transistors (solid) from the sweep bench at each corner, and the model (dashed) from `doc/records/model_sweep.csv`, with the 2.44 GHz target. A higher code adds capacitance and lowers the frequency. Run: the CI run of commit 3183723 (.ci/run on a clean clone, 2026-12-26), and the model sweep of its fit (`make model-sweep`).
+Transistors (solid) from the sweep bench at each corner, and the model (dashed) from `doc/records/model_sweep.csv`, with the 2.44 GHz target. A higher code adds capacitance and lowers the frequency. Run: the CI run of commit 68af9db (.ci/run on a clean clone, 2026-12-26), and the model sweep of its fit (`make model-sweep`).
 
 | Corner | Netlist | Code 0 (GHz) | Code 31 (GHz) | Largest step (%) | Smallest step (%) | Crossing code |
 |---|---|---|---|---|---|---|
@@ -220,7 +220,7 @@ Transistors (solid) from the sweep bench at each corner, and the model (dashed) 
 
 ![Frequency against VDDC](datasheet_pushing.png)
 
-Frequency against VDDC at tt, code 16, from the pushing bench. Run: the CI run of commit 3183723 (.ci/run on a clean clone, 2026-12-26).
+Frequency against VDDC at tt, code 16, from the pushing bench. Run: the CI run of commit 68af9db (.ci/run on a clean clone, 2026-12-26).
 
 ### Trim yield
 
@@ -248,7 +248,7 @@ Each block is drawn by its own Magic script from the kit's device generators (`l
 | dublo_trim | five bit drivers with gate keepers and off-state bias, and the channel divider | 448.64 | 55.645 | `signoff/trim.toml` | SIGNOFF PASS |
 | dublo | the six blocks assembled, with their routes, straps and pins | 32919 | 1810.1 | `signoff/macro.toml` | SIGNOFF PASS |
 
-Run: the CI run of commit 3183723 (.ci/run on a clean clone, 2026-12-26). Area and wiring capacitance are from each configuration's LVS and extraction.
+Run: the CI run of commit 68af9db (.ci/run on a clean clone, 2026-12-26). Area and wiring capacitance are from each configuration's LVS and extraction.
 
 ![dublo_core](dublo_core_layout.png)
 
@@ -282,8 +282,8 @@ DUBLO has no synthesizable logic (static trim pins, transistor dividers, the tri
 
 From `signoff/pending`:
 
-- `dublo:spec:start_margin`: unmet after three recorded attempts (Recorded runs, Start margin): t90 at ss_cold, 0.57 V, code 31 is 73.6 ns on the extracted macro against 50 ns (the CI run of 870075e; 73.6 ns on six extracted blocks, 67.2 ns with the core alone drawn). The core power limit at tt bounds the feed resistor and the tank capacitance bounds the pair, and the drawn gate resistance (3.7 ohm a device, in no netlist) adds more at this supply. Forward body bias of the pair is the lever found (design review, U3), not built. The binding start at 0.6 V is met.
-- `dublo:faults:msb_switch_quarter_width`: missed on the extracted macro: the MSB switch at a quarter of its width moves model.error_pct from 0.60% to 0.95% at ff_hot, under the 1% it must pass (0.50% at tt, 0.17% at ss_cold; the CI run of 870075e). It stays in as a listed miss. msb_switch_lsb_size, the MSB switch at the LSB's size, is the model's caught fault (1.36% at ff_hot).
+- `dublo:spec:start_margin`: unmet after three recorded attempts (Recorded runs, Start margin): t90 at ss_cold, 0.57 V, code 31, VDDB up (the normal mode) is 75.0 ns on the extracted macro against 50 ns (the CI run of 3183723; 73.6 ns before the start-boost mode, 67.2 ns with the core alone drawn). The core power limit at tt bounds the feed resistor and the tank capacitance bounds the pair, and the drawn gate resistance (3.7 ohm a device, in no netlist) adds more at this supply. Forward body bias of the pair (design review, U3) is built as the start-boost mode while VDDB is absent, when every start in the tag happens: boost_start at 0.55 V takes 18.1 ns at ss_cold. This row stays as it is, in the normal mode. The binding start at 0.6 V is met.
+- `dublo:faults:msb_switch_quarter_width`: missed on the extracted macro: the MSB switch at a quarter of its width moves model.error_pct from 0.56% to 0.90% at ff_hot, under the 1% it must pass (0.50% at tt, 0.14% at ss_cold; the CI run of 3183723). It stays in as a listed miss. msb_switch_lsb_size, the MSB switch at the LSB's size, is the model's caught fault (1.33% at ff_hot).
 
 ---
 
