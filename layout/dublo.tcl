@@ -51,14 +51,18 @@ proc bbox {def} {
     load $here
     return $b
 }
-# a label's centre, in the block's own coordinates
+# a label's centre, in the block's own coordinates. findlabel leaves the box where it was when
+# the label is missing, so the box is first set outside the block and a box still there is an error.
 proc label_at {def name} {
     set here [cellname list self]
     load $def
     select top cell
+    lassign [box values] - - bx2 by2
+    box [expr {$bx2 + 10}]um [expr {$by2 + 10}]um [expr {$bx2 + 10}]um [expr {$by2 + 10}]um
     findlabel $name
     lassign [box values] x1 y1 x2 y2
     load $here
+    if {$x1 > $bx2 || $y1 > $by2} {error "no label $name in $def"}
     return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 proc inst {def orient x y name} {
