@@ -6,7 +6,8 @@ first cut existed. Each finding below is a failing case worked through the plan,
 the test or run that covers it now. Rows R1 to R8 come from the first review, S1 and S2 from the
 second, T1 to T10 from the review of the first cut and of the plan for the drawn core, U1 to U3
 and V1 to V5 from the review of the landed specification and of the plan for the other blocks
-drawn, and W1 to W8 from the review of the plan for the assembled macro and the start-boost mode.
+drawn, and W1 to W8 from the review of the plan for the assembled macro and the start-boost mode,
+and X1 from the review of the documents.
 W1, W2, W5, W6 and W8 bear on the start-boost mode, built in the sixth package. Where a run is named, it is a bench of a configuration in ``signoff/``, a test under
 ``tests/``, or a make target whose figures are kept in the Recorded runs note.
 
@@ -323,3 +324,9 @@ W1, W2, W5, W6 and W8 bear on the start-boost mode, built in the sixth package. 
      - Body currents are recorded as whole-cycle averages.
      - The boost benches print BODY averaged over 20 whole cycles (``body_avg_v``), and
        ``make boost-body`` books the network's and the npn's currents at that level.
+   * - X1
+     - CLKP phased against TP; a part trimmed once at 27 C and 0.7 V, run at ss_cold.
+     - minor
+     - The pin tables drop "in phase"; the trimmed row and Production trim name the trim's VDDC
+       and temperature.
+     - Documents only; no bench.

@@ -21,7 +21,7 @@ capacitors low).
 | Start-up t90 at 0.6 V, code 31, 8 mismatch samples | at most 50 ns | 25.1 ns | ss_cold, sample 1 | 13.6 to 25.1 ns | extracted macro | met |
 | Amplitude at 0.6 V, code 31 | at least 0.4 V | 0.980 V | ss_cold | 0.980 to 1.081 V | extracted macro | met |
 | Frequency at code 16, tt | 2.38 to 2.50 GHz | 2.391 GHz | tt | | extracted macro | met |
-| Error after trim | within 0.5% | -0.178% | ss_cold | -0.178% to -0.035% | extracted macro | met |
+| Error after trim, 3 corners, each trimmed at its own VDDC and temperature | within 0.5% | -0.178% | ss_cold | -0.178% to -0.035% | extracted macro | met |
 | Untrimmed error at code 16 (reported) | | | | -3.17% to -0.92% | extracted macro | stretch |
 | Largest trim step | at most 0.6% | 0.526% | ss_cold | 0.316% to 0.526% | extracted macro | met |
 | Smallest trim step | at least 0.05% | 0.163% | ff_hot | 0.163% to 0.271% | extracted macro | met |
@@ -122,8 +122,8 @@ run on metal 5 straps down both sides and VDDC on a metal 4 strap across the mac
 | CT | analog | top | met5 | 60.48 | the coil's centre tap |
 | TN | analog | top | met5 | 87.19 | the coil's other end |
 | TRIM0 to TRIM4 | input, static | left | met2 | 157.96 to 154.76, 0.8 apart | 0 or VDDB; TRIM4 is the MSB |
-| CLKP | output | bottom | met3 | 0.55 | 0 to VDDB carrier, in phase with TP |
-| CLKN | output | bottom | met3 | 120.40 | 0 to VDDB carrier, in phase with TN |
+| CLKP | output | bottom | met3 | 0.55 | 0 to VDDB carrier at f, TP buffered without inversion and delayed by the buffer by a large, corner-dependent part of a cycle |
+| CLKN | output | bottom | met3 | 120.40 | 0 to VDDB carrier at f, TN buffered the same way; the complement of CLKP |
 | F8 | output | bottom | met3 | 109.95 | 0 to VDDB at f/8 |
 | VDDC | supply | left and right | met4 | 151.56 on both | 0.6 to 0.9 V core rail |
 | VDDB | supply | bottom | met5 | 11.90 | 1.62 to 1.98 V buffer and divider rail |

@@ -31,7 +31,7 @@ DUBLO is a trimmed 2.44 GHz LC oscillator hard macro for SKY130. A tail-less cro
 | TP, TN | analog | VDDC | tank ends, swing about CT | the coil's ends |
 | CT | analog | VDDC | coil centre tap, fed from VDDC through the macro's feed resistor | the coil's centre tap |
 | TRIM0 to TRIM4 | input, static | VDDB | 0 or VDDB; TRIM4 is the MSB | driven through 1 kohm from a source at VDDB or 0 |
-| CLKP, CLKN | output | VDDB | 0 to VDDB carrier at f, in phase with TP and TN | 20 fF and 20 fF (transmitter driver) |
+| CLKP, CLKN | output | VDDB | 0 to VDDB carrier at f: CLKP is TP (CLKN is TN) buffered without inversion and delayed by the buffer by a large, corner-dependent part of a cycle; CLKN is the complement of CLKP | 20 fF and 20 fF (transmitter driver) |
 | F8 | output | VDDB | 0 to VDDB at f/8 | 50 fF (test route) |
 | VDDC | supply | VDDC | core rail, from the harvester | — |
 | VDDB | supply | VDDB | buffer and divider rail, from the regulator | — |
@@ -83,7 +83,7 @@ Min and max are over the corners (and the mismatch samples where the row has the
 |---|---|---|---|---|---|---|---|---|
 | **Frequency and trim** | | | | | | | | |
 | Frequency at code 16 before trim (`typical`) | 2.3905 | 2.3905 | 2.3905 | GHz | at least 2.38, at most 2.5 | tt | the extracted macro | met |
-| Error from the target after the production trim (`trimmed`) | -0.1777 | -0.0351 | -0.0351 | % | at least -0.5, at most 0.5 | 3 corners | the extracted macro | met |
+| Error from the target after the production trim (`trimmed`) | -0.1777 | -0.0351 | -0.0351 | % | at least -0.5, at most 0.5 | 3 corners, each trimmed at its own VDDC and temperature | the extracted macro | met |
 | Untrimmed spread, error from the target at code 16 (`untrimmed`) | -3.1697 | -2.0271 | -0.9183 | % | no limit | 3 corners | the extracted macro | reported, no limit (stretch) |
 | Largest step between adjacent codes (`step`) | 0.31633 | 0.41207 | 0.52562 | % | at most 0.6 | 3 corners | the extracted macro | met |
 | Smallest step between adjacent codes (`monotonic`) | 0.16312 | 0.21756 | 0.27083 | % | at least 0.05 | 3 corners | the extracted macro | met |
@@ -174,7 +174,7 @@ What each row measures:
 
 ## Temperature drift
 
-A part trimmed at tt and 27 C (code 10) drifts by -135.6 ppm/C over the temperature range, because the pair's and the switches' capacitance, most of the tank, follows temperature while the kit's MIM does not. A part is trimmed once, so the error at the ends of the range adds to its trim error.
+A part trimmed at tt and 27 C (code 10) drifts by -135.6 ppm/C over the temperature range, because the pair's and the switches' capacitance, most of the tank, follows temperature while the kit's MIM does not. A part is trimmed once, so the drift to the ends of the temperature range, and the pushing to another core supply (VDDC), add to its trim error.
 
 | Temperature (C) | Frequency (GHz) | Error from the target (%) |
 |---|---|---|
@@ -273,6 +273,8 @@ The macro expects a 9 nH differential coil of Q 10 at 2.44 GHz (13.8 ohm in seri
 ## Production trim
 
 The tester measures F8 at code 16 and predicts the code that lands on 2.44 GHz from f proportional to 1/sqrt(C), with C rising linearly with the code. It then measures one code each way and walks on one code at a time while the error falls, keeping the code of least error (`dublo/trim.py`).
+
+The 0.5% of the `trimmed` row holds at the VDDC and temperature at which the trim runs. A code held at another VDDC or temperature adds the temperature drift and the pushing, so a part trimmed once at 27 C and 0.7 V fails the 0.5% at ss_cold.
 
 ## Logic
 
