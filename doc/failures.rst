@@ -461,3 +461,13 @@ extracted macro at one corner at a time, and the layout with ``signoff run --onl
   and putting the model's faults first did not bring it under; the cause and the measurements are
   in that record, and the CI time stays open.
 
+
+Documents of the carrier phase and the trim conditions
+-------------------------------------------------------
+
+``.ci/run`` on a clean clone of de6c816 (a change to documents only) ended SIGNOFF FAIL on
+``signoff/dublo.toml``: the sweep, one ngspice run of 32 codes a corner, was stopped at the tool's
+30 min default after 21 codes at tt, so step, monotonic and range gave no value. The machine was
+slower under load than in earlier runs (rows 4814 s against 2049 s in the run of 68af9db, 120 min
+in all), and the sweep had run 21.3 min a corner in the CI run of 3183723, close to the default.
+The sweep bench now sets ``minutes = 60``; no limit or row changed.
