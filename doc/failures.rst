@@ -470,4 +470,6 @@ Documents of the carrier phase and the trim conditions
 30 min default after 21 codes at tt, so step, monotonic and range gave no value. The machine was
 slower under load than in earlier runs (rows 4814 s against 2049 s in the run of 68af9db, 120 min
 in all), and the sweep had run 21.3 min a corner in the CI run of 3183723, close to the default.
-The sweep bench now sets ``minutes = 60``; no limit or row changed.
+The sweep bench now sets ``minutes = 60``; no limit or row changed. With it the run of 5e1000c
+on the same machine passed with the same tables (rows 4946 s, faults 2288 s), but took 121 min,
+over the 120 min that CI allows: the CI time stays open (Recorded runs, CI time).
