@@ -23,6 +23,14 @@ TRANSISTOR_CYCLES = 20
 MODEL_AFTER_S = 40e-9
 MODEL_STOP_S = 52e-9
 
+# STEPS
+# The transistors at the compared codes run at the sweep's 4 ps, and the model that they are
+# compared with runs at the same step, so that the trapezoidal rule's frequency error, nearly the
+# same for two tanks at one frequency, falls out of the comparison (tb/sweep.sp). Absolute model
+# frequencies (the trim yield) keep 2 ps.
+COMPARE_STEP = "4p"
+ABSOLUTE_STEP = "2p"
+
 HEAD = """\
 * {title}
 .include "{header}"
@@ -61,11 +69,13 @@ DRIVE = HEAD + """\
 .end
 """
 
+# The drive forces the tank voltage, so no frequency is measured here: a 4 ps step, about 100
+# points a cycle, serves the currents (tb/startup.sp gives the step's reason).
 DRIVE_RUN = """\
 alterparam amp = {amplitude}
 reset
 save i(vsense_p) i(vsense_n)
-tran 2p {stop} 0 2p
+tran 4p {stop} 0 4p
 let idiff = (i(vsense_p) - i(vsense_n)) / 2
 wrdata drive_{index} idiff
 destroy $curplot
@@ -81,7 +91,7 @@ foreach code_now {codes}
   alterparam code = $code_now
   reset
   save v(tp) v(tn)
-  tran 2p 26n 0 2p
+  tran {step} 26n 0 {step}
   meas tran tank_start when v(tp)=v(tn) rise=1 td=15n
   meas tran tank_end when v(tp)=v(tn) rise={last} td=15n
   let transistor_freq = {cycles} / (tank_end - tank_start)
@@ -99,7 +109,7 @@ pre_osdi {osdi}
 .endc
 {tanks}
 .control
-tran 2p {stop} 0 2p
+tran {step} {stop} 0 {step}
 {measures}
 .endc
 .end
@@ -158,7 +168,7 @@ def transistors(folder, header, netlist, codes=COMPARED):
     """Tank frequency of the whole circuit with its coil at each code, as the sweep measures it."""
     deck = folder / "transistors.sp"
     deck.write_text(TRANSISTORS.format(title="dublo whole circuit at the compared trim codes", header=header,
-                                       netlist=netlist, root=ROOT, codes=" ".join(map(str, codes)),
+                                       netlist=netlist, root=ROOT, codes=" ".join(map(str, codes)), step=COMPARE_STEP,
                                        cycles=TRANSISTOR_CYCLES, last=TRANSISTOR_CYCLES + 1))
     values = printed(ngspice(deck), "transistor_freq")
     missing = [code for code in codes if not 1e9 < values.get(str(code), 0) < 5e9]
@@ -205,13 +215,13 @@ def part(values, code):
 
 
 # MODEL RUNS
-def model_frequencies(folder, tanks, name="model"):
+def model_frequencies(folder, tanks, name="model", step=ABSOLUTE_STEP):
     """Oscillation frequency of the model for each set of parameters, one tank each in one run."""
     if not OSDI.is_file():
         raise SimulationError(f"no compiled model {OSDI}; build it with make osdi")
     deck = Path(folder) / f"{name}.sp"
     deck.write_text(MODEL.format(
-        count=len(tanks), osdi=OSDI, stop=MODEL_STOP_S,
+        count=len(tanks), osdi=OSDI, stop=MODEL_STOP_S, step=step,
         tanks="\n".join(TANK.format(index=index, **tank) for index, tank in enumerate(tanks)),
         measures="".join(MEASURE.format(index=index, after=MODEL_AFTER_S, cycles=TRANSISTOR_CYCLES,
                                         last=TRANSISTOR_CYCLES + 1) for index in range(len(tanks)))))
@@ -258,7 +268,7 @@ def main():
     # AGREEMENT AT THE COMPARED CODES
     try:
         measured = transistors(folder, header, netlist)
-        modelled = model_frequencies(folder, [part(values, code) for code in COMPARED])
+        modelled = model_frequencies(folder, [part(values, code) for code in COMPARED], step=COMPARE_STEP)
     except SimulationError as error:
         sys.exit(f"model comparison failed: {error}")
     errors = []

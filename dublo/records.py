@@ -53,12 +53,12 @@ def load_fit(path):
     return values
 
 
-def run_tanks(tanks, name):
+def run_tanks(tanks, name, step=model.ABSOLUTE_STEP):
     """Model frequency of every tank, in batches of one ngspice run each."""
     WORK.mkdir(parents=True, exist_ok=True)
     frequencies = []
     for start in range(0, len(tanks), BATCH):
-        frequencies += model.model_frequencies(WORK, tanks[start:start + BATCH], f"{name}_{start // BATCH}")
+        frequencies += model.model_frequencies(WORK, tanks[start:start + BATCH], f"{name}_{start // BATCH}", step)
     return np.array(frequencies)
 
 
@@ -78,7 +78,8 @@ def sweep(run):
     for corner in CORNERS:
         values = load_fit(run / "model" / corner / "fit.json")
         transistor = sweep_frequencies(run / "sweep" / corner / "run.log")
-        modelled = run_tanks([model.part(values, code) for code in range(32)], f"sweep_{corner}")
+        # at the sweep's step, as the model bench compares them
+        modelled = run_tanks([model.part(values, code) for code in range(32)], f"sweep_{corner}", model.COMPARE_STEP)
         for code in range(32):
             rows.append((corner, code, f"{transistor[code]:.6e}", f"{modelled[code]:.6e}"))
         for name, frequencies in (("transistors", transistor), ("model", modelled)):

@@ -20,8 +20,9 @@ if from_op > 0.5
   alterparam kick_width=1n
 end
 reset
+* 4 ps step: an envelope, a peak or a count (tb/startup.sp gives the reason)
 save v(tp) v(tn) xdut.xcore.body
-tran 2p 80n 0 2p
+tran 4p 80n 0 4p
 let vdiff = v(tp) - v(tn)
 meas tran amp_v max vdiff from=70n to=80n
 wrdata boost_tank vdiff ; for the datasheet's start-up curve

@@ -8,11 +8,12 @@ dublo device stress in the start-boost mode: VDDB absent (code 0), from the oper
 alterparam vddb_on=0
 alterparam fast_start=1
 reset
+* 4 ps step: an envelope, a peak or a count (tb/startup.sp gives the reason)
 save v(tp) v(tn) xdut.xcore.body
 + xdut.g0 xdut.xcore.a0 xdut.xcore.b0 xdut.g1 xdut.xcore.a1 xdut.xcore.b1
 + xdut.g2 xdut.xcore.a2 xdut.xcore.b2 xdut.g3 xdut.xcore.a3 xdut.xcore.b3
 + xdut.g4 xdut.xcore.a4 xdut.xcore.b4
-tran 2p 80n 0 2p
+tran 4p 80n 0 4p
 let vdiff = v(tp) - v(tn)
 meas tran amp_v max vdiff from=70n to=80n
 

@@ -10,8 +10,9 @@ dublo divider chain at code 0
 * up and a 0.1 pC kick into TP, as the sweep does.
 alterparam fast_start=1
 reset
+* 4 ps step: an envelope, a peak or a count (tb/startup.sp gives the reason)
 save v(tp) v(tn) v(f8) v(vddb)
-tran 2p 42n 0 2p
+tran 4p 42n 0 4p
 
 * TANK CYCLES PER F8 CYCLE
 let f8_threshold = v(vddb) / 2

@@ -10,6 +10,11 @@ dublo frequency pushing by VDDC at mid-code
 * no initial condition across the tank.
 alterparam fast_start=1
 
+* 4 ps step, as in the sweep: the row is a slope between supplies, and the trapezoidal rule's
+* nearly even shift of every frequency (tb/sweep.sp) falls out of it. At tt the row read 29.159
+* MHz/V at 2 ps (the CI run of 68af9db) and 29.205 at 4 ps (a scratch run of this deck), a change of
+* 1 ppm of f in one step of 0.05 V.
+
 setplot const
 let supply = vector(7) * 0.05 + 0.6
 let freq = vector(7)
@@ -20,7 +25,7 @@ while index < 7
   alterparam vddc_end = $&supply_now
   reset
   save v(tp) v(tn)
-  tran 2p 26n 0 2p
+  tran 4p 26n 0 4p
   let tank_start = -1
   let tank_end = -1
   meas tran tank_start when v(tp)=v(tn) rise=1 td=15n

@@ -11,8 +11,9 @@ alterparam vddc_move_at=70n
 alterparam vddc_move_time=10n
 alterparam restart_at=100n
 reset
+* 4 ps step: an envelope, a peak or a count (tb/startup.sp gives the reason)
 save v(tp) v(tn) xdut.g0 xdut.g1 xdut.g2 xdut.g3 xdut.g4
-tran 2p 200n 0 2p
+tran 4p 200n 0 4p
 let vdiff = v(tp) - v(tn)
 
 * BURST AT CODE 31

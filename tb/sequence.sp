@@ -9,8 +9,11 @@ alterparam vddb_at=40n
 alterparam code_next=31
 alterparam code_at=60n
 reset
+* 4 ps step: an envelope, a peak or a count (tb/startup.sp gives the reason). The dip after the
+* code step moves most: at tt the smallest peak read 0.99711 V at 2 ps (the CI run of 68af9db) and
+* 0.99521 V at 4 ps (a scratch run of this deck), 0.19%.
 save v(tp) v(tn) v(f8) v(vddb) xdut.xcore.body
-tran 2p 105n 0 2p
+tran 4p 105n 0 4p
 let vdiff = v(tp) - v(tn)
 let body = xdut.xcore.body
 wrdata sequence_wave vdiff v(vddb) body ; for the datasheet's power-up curve

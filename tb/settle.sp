@@ -12,6 +12,8 @@ foreach code_now 0 16 31
   alterparam code = $code_now
 
   * FAST START, AS IN THE SWEEP
+  * Both runs at 2 ps, so that they differ in their start alone. The sweep itself runs at 4 ps,
+  * which lowers every code nearly alike (tb/sweep.sp).
   alterparam fast_start=1
   reset
   save v(tp) v(tn)

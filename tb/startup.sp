@@ -13,8 +13,15 @@ dublo start-up from the VDDC ramp at code 31
 .control
 let stop = stop_ns * 1e-9
 let settled = stop - 10n
+* STEP
+* 4 ps, about 100 points a cycle at 2.44 GHz: an envelope, a peak or a count needs no finer step.
+* At ss_cold and ff_hot, 4 ps against 2 ps moved t90 by 3 ps and the amplitude by 0.012% (scratch
+* runs of this deck, code 31, 0.6 V). A peak read from the points falls short by at most
+* 1 - cos(pi 4 ps / 410 ps), 0.05%. The trapezoidal rule reads a tank's frequency lower at a
+* longer step (typ at tt: 189 ppm lower at 4 ps than at 2 ps, scratch runs), so the typ and trim
+* benches, whose rows are absolute frequencies, keep 2 ps.
 save v(tp) v(tn)
-tran 2p $&stop 0 2p
+tran 4p $&stop 0 4p
 let vdiff = v(tp) - v(tn)
 meas tran amp_v max vdiff from=$&settled to=$&stop
 wrdata startup_tank vdiff ; for the datasheet's start-up curve

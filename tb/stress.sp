@@ -13,11 +13,12 @@ let runs_oscillating = 0
 foreach code_now 0 31
   alterparam code=$code_now
   reset
+  * 4 ps step: an envelope, a peak or a count (tb/startup.sp gives the reason)
   save v(tp) v(tn)
   + xdut.g0 xdut.xcore.a0 xdut.xcore.b0 xdut.g1 xdut.xcore.a1 xdut.xcore.b1
   + xdut.g2 xdut.xcore.a2 xdut.xcore.b2 xdut.g3 xdut.xcore.a3 xdut.xcore.b3
   + xdut.g4 xdut.xcore.a4 xdut.xcore.b4
-  tran 2p 100n 0 2p
+  tran 4p 100n 0 4p
   set run_plot = $curplot
   let vdiff = v(tp) - v(tn)
   meas tran amp_v max vdiff from=90n to=100n

@@ -11,6 +11,14 @@ dublo frequency over the 32 trim codes
 * the operating point would then drive about 72 mA through the coil.
 alterparam fast_start=1
 
+* STEP
+* 4 ps, about 100 points a cycle. The trapezoidal rule reads a tank low by about (2 pi f h)^2 / 12,
+* which grows with the step: against 2 ps, every code read 159 to 251 ppm lower (code 31 to code
+* 0, tt, a scratch run of this deck). The rows are steps between adjacent codes and a crossing code,
+* which that nearly even shift moved by under 0.001 point and by 0.06 code. The model bench compares
+* the model with the transistors at this same step; the trim and typ, whose rows are absolute
+* frequencies, keep 2 ps.
+
 setplot const
 let freq = vector(32)
 let measured = 0
@@ -19,7 +27,7 @@ while index < 32
   alterparam code = $&index
   reset
   save v(tp) v(tn)
-  tran 2p 26n 0 2p
+  tran 4p 26n 0 4p
   let tank_start = -1
   let tank_end = -1
   meas tran tank_start when v(tp)=v(tn) rise=1 td=15n

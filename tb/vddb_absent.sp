@@ -7,8 +7,9 @@ dublo start-up from the VDDC ramp with VDDB absent, every trim switch off (code 
 .control
 alterparam vddb_on=0
 reset
+* 4 ps step: an envelope, a peak or a count (tb/startup.sp gives the reason)
 save v(tp) v(tn)
-tran 2p 120n 0 2p
+tran 4p 120n 0 4p
 let vdiff = v(tp) - v(tn)
 meas tran amp_v max vdiff from=110n to=120n
 
