@@ -473,3 +473,10 @@ in all), and the sweep had run 21.3 min a corner in the CI run of 3183723, close
 The sweep bench now sets ``minutes = 60``; no limit or row changed. With it the run of 5e1000c
 on the same machine passed with the same tables (rows 4946 s, faults 2288 s), but took 121 min,
 over the 120 min that CI allows: the CI time stays open (Recorded runs, CI time).
+
+In CI the run of 1c56a70 (the tree with the note above) did not finish within 120 min: the rows of
+``signoff/dublo.toml`` ended near 95 min, and the block configurations were still running at the
+cut. Cause: the CI time left no room for a machine that runs the same runs two to four times as
+long as the one of the run of 68af9db. Fix: the benches whose rows are no absolute frequency now
+run at a 4 ps step, and every time-out of the tool is doubled; no row or limit changed. The CI run
+of 146c770 then took 78.6 min on a machine on which ``typ`` took 350 s (Recorded runs, CI time).

@@ -100,10 +100,14 @@ The CI run of commit 8c62383 (``.ci/run`` on a clean clone) gave, on the six ext
      - 0.60
 
 The row's limit is 1%. On the core alone drawn (CI run of 4c4c979) the same row gave 0.47%, 0.22%
-and 0.78%. The model bench takes about 5 min a corner in CI, half of it in the drive deck, whose
+and 0.78%. The model bench took about 5 min a corner in CI, half of it in the drive deck, whose
 step went from 1 to 2 ps once the other blocks were drawn. That moved the row from 0.417% and
 0.607% at tt and ff_hot (a ``make check`` run) to 0.416% and 0.603% (the model bench alone on a
-copy of the same tree). The model sweep over all 32 codes and the
+copy of the same tree). To bring CI under its time, the drive, the compared transistors and the
+model now run at 4 ps, the transistors and the model at one step so that the trapezoidal rule's
+frequency error falls mostly out of the comparison. At ff_hot that moved the row from 0.5601% (the
+CI run of 68af9db) to 0.545% with the drive alone at 4 ps and 0.5375% with all three (scratch runs
+of the model bench; Recorded runs, CI time). The model sweep over all 32 codes and the
 trim yield on 1000 model parts a corner are in the Recorded runs note.
 
 Limits of the model

@@ -215,7 +215,8 @@ Model sweep
 run, beside that run's transistor sweep (``python3 -m dublo.records sweep``, written to
 ``doc/records/model_sweep.csv`` and ``model_sweep_summary.csv``). The figures below are from the CI
 run of commit 870075e on the extracted macro, whose model bench made the fits. CI makes this record
-again before it builds the datasheet.
+again before it builds the datasheet; the files in ``doc/records`` are from the CI run of 146c770,
+in which the sweep and the model ran at 4 ps (CI time).
 
 .. list-table::
    :header-rows: 1
@@ -762,6 +763,61 @@ mode) BODY sits on VSS, and the divider's top leg draws 4.9, 6.2 and 8.9 uA from
 
 CI time
 -------
+
+**Bench steps.** The CI run of 1c56a70 (documents only since 68af9db) did not finish within CI's
+120 min: the block configurations' times in its log put the end of the rows of
+``signoff/dublo.toml`` near 95 min, against 34 min in the run of 68af9db. The same runs take up to
+four times as long on one machine as on another: ``typ`` at tt took 350 s by ``signoff sim`` alone
+on 2026-12-27, against 88.4 s of analysis below. No row, limit, fault or circuit changed; every
+whole-circuit bench of ``signoff/dublo.toml`` whose row is no absolute frequency now runs at a 4 ps
+step instead of 2 ps (about 100 points a cycle), and ``signoff/dublo.toml`` sets ``patience = 2``,
+which doubles every time-out of the tool. ``typ`` and the trim, whose rows are absolute frequencies,
+and the phase-noise bench keep 2 ps. Scratch runs of single benches at one corner, 4 ps against
+2 ps (the 2 ps figure from the CI run of 68af9db where no scratch run is named):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - 2 ps
+     - 4 ps
+   * - startup, ss_cold (scratch runs at both steps)
+     - t90 25.112 ns, 0.98036 V
+     - t90 25.115 ns, 0.98031 V
+   * - startup, ff_hot (scratch runs at both steps)
+     - t90 13.604 ns, 1.08058 V
+     - t90 13.606 ns, 1.08071 V
+   * - typ, tt (scratch runs at both steps)
+     - 2.390544 GHz
+     - 2.390092 GHz (-189 ppm)
+   * - sweep, tt
+     - step 0.41207%, monotonic 0.21756%, crossing code 8.9937
+     - step 0.41148%, monotonic 0.21752%, crossing code 8.9320; every code 159 to 251 ppm lower
+   * - pushing, tt
+     - 29.159 MHz/V
+     - 29.205 MHz/V
+   * - sequence, tt (scratch runs at both steps)
+     - smallest peak 0.99711 V, ratio 7.99984
+     - smallest peak 0.99521 V, ratio 7.99984
+   * - model, ff_hot
+     - 0.5601%
+     - 0.545% (drive alone at 4 ps), 0.5375% (drive, transistors and model)
+   * - the other changed benches, tt
+     - as in the datasheet of 68af9db
+     - within 0.08% (restart_gate) or 1.1 ps of it: boost_start 14.545 ns, boost_start_slow
+       4.149 ns, boost_stress 1.3360 V, stress 1.3304 V, switch_drive 1.6488 V, restart
+       13.381 ns, restart_gate 0.05626 V, start_vddb_absent 13.016 ns, sustain_0v5 0.82515 V,
+       divider 8.000003
+
+The trapezoidal rule reads a tank low by about (2 pi f h)^2 / 12, so the sweep's codes all moved
+alike and its steps hardly at all; the model bench runs the model at the transistors' step, so
+the error falls mostly out of the comparison (``dublo/model.py``). The CI run of 146c770 with
+these steps (``.ci/run`` on a clean clone with an empty HOME, on the machine and the day on which
+``typ`` took 350 s) took 78.6 min: 3197 s of rows and 1484 s of faults, with the block
+configurations beside the faults. Every configuration's verdict was as before, the rows moved as
+in the scratch runs above, and the datasheet in ``doc/`` is that run's. The sweep took about 23 min
+a corner and the trim at ff_hot 28 min (run folders' times); the two model faults still run their
+three corners one after another, about 8 min a corner, and make the fault phase.
 
 **Sixth package.** The CI run of 3183723 took 59.9 min on 8 cores (``.ci/run`` on a clean clone
 with an empty HOME), over the 45 min the package asks for. ``signoff/dublo.toml`` spent 2294 s on

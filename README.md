@@ -7,9 +7,10 @@ the rail.
 
 ## Results
 
-Every figure below comes from one run, `.ci/run` on a clean clone of commit 3183723 (2026-12-26,
-59.9 min wall on 8 cores, over the 45 min budget: Recorded runs, CI time), unless the row says otherwise.
-A third run, on 68af9db, gave the same tables in 53.4 min, and made the datasheet. In that run every whole-circuit bench
+Every figure below comes from one run, `.ci/run` on a clean clone of commit 146c770 (2026-12-27,
+78.6 min wall on 8 cores, over the 45 min budget: Recorded runs, CI time), which also made the
+datasheet, unless the row says otherwise. In that run the whole-circuit benches whose rows are no
+absolute frequency ran at a 4 ps step, and `typ`, the trim and the phase-noise bench at 2 ps. Every whole-circuit bench
 simulates the assembled macro, extracted whole with its routes (capacitance only), and each drawn
 block's own row simulates that block extracted with the other blocks as schematics and the route
 estimates of `tb/routes.spice`. The corners are tt (27 C, VDDC 0.7 V, VDDB 1.8 V), ss_cold (0 C,
@@ -23,9 +24,9 @@ capacitors low).
 | Frequency at code 16, tt | 2.38 to 2.50 GHz | 2.391 GHz | tt | | extracted macro | met |
 | Error after trim, 3 corners, each trimmed at its own VDDC and temperature | within 0.5% | -0.178% | ss_cold | -0.178% to -0.035% | extracted macro | met |
 | Untrimmed error at code 16 (reported) | | | | -3.17% to -0.92% | extracted macro | stretch |
-| Largest trim step | at most 0.6% | 0.526% | ss_cold | 0.316% to 0.526% | extracted macro | met |
+| Largest trim step | at most 0.6% | 0.525% | ss_cold | 0.316% to 0.525% | extracted macro | met |
 | Smallest trim step | at least 0.05% | 0.163% | ff_hot | 0.163% to 0.271% | extracted macro | met |
-| Crossing code of 2.44 GHz | 1 to 30 | 7.74 | ss_cold | 7.74 to 11.67 | extracted macro | met |
+| Crossing code of 2.44 GHz | 1 to 30 | 7.70 | ss_cold | 7.70 to 11.57 | extracted macro | met |
 | Pushing, 0.6 to 0.9 V, tt | at most 200 MHz/V | 29.2 MHz/V | tt | | extracted macro | met |
 | Tank cycles per F8 cycle, code 0 | 7.99 to 8.01 | 8.0000 | | 8.0000 | extracted macro | met |
 | Core power, tt | at most 1.4 mW | 1.314 mW | tt | | extracted macro | met |
@@ -34,7 +35,7 @@ capacitors low).
 | Buffer bias settling after the VDDB ramp | at most 100 ns | 2.4 ns | ss_cold | 0 to 2.4 ns | extracted buffer alone | met |
 | Phase noise at 1 MHz, Leeson estimate | at most -105 dBc/Hz | -124.6 dBc/Hz | ss_cold | -128.4 to -124.6 dBc/Hz | extracted macro | stretch, met |
 | Oscillation at 0.5 V after a sag from 0.7 V, tt, code 31 | at least 0.1 V | 0.825 V | tt | | extracted macro | stretch, met |
-| Model against transistors, codes 0, 16 and 31 | at most 1% | 0.56% | ff_hot | 0.18% to 0.56% | model against the extracted macro | met |
+| Model against transistors, codes 0, 16 and 31 | at most 1% | 0.54% | ff_hot | 0.17% to 0.54% | model against the extracted macro | met |
 | Start-up of the assembled macro at 0.6 V, code 31 (`signoff/macro.toml`) | at most 50 ns | 25.1 ns | ss_cold | 13.6 to 25.1 ns | extracted macro | met |
 | Drawn core alone, start-up t90 at 0.6 V (`signoff/core.toml`) | at most 50 ns | 24.6 ns | ss_cold | 13.6 to 24.6 ns | extracted core | met |
 | Drawn buffer alone, phase margin (`signoff/buffer.toml`) | at least 45 deg | 65.2 deg | ss_cold | 65.2 to 87.2 deg | extracted buffer | met |
@@ -52,11 +53,11 @@ The project's own rows, on the extracted macro:
 | Boosted start, VDDB absent, 0.55 V, from the operating point | at most 50 ns | 6.9 ns | ss_cold | 3.0 to 6.9 ns | met |
 | Peak device voltage, VDDB absent, BODY forward biased, each corner's VDDC | at most 1.95 V | 1.837 V | ff_hot | 1.075 to 1.837 V | met |
 | Start with VDDB absent (code 0), 0.6 V | at most 50 ns | 14.2 ns | ss_cold | 12.6 to 14.2 ns | met |
-| Smallest amplitude after VDDB at 40 ns and code 31 at 60 ns | at least 0.4 V | 0.890 V | ss_cold | 0.890 to 1.067 V | met |
+| Smallest amplitude after VDDB at 40 ns and code 31 at 60 ns | at least 0.4 V | 0.890 V | ss_cold | 0.890 to 1.066 V | met |
 | Tank cycles per F8 cycle after that sequence | 7.99 to 8.01 | 7.9988 | ss_cold | 7.9988 to 8.0000 | met |
 | Restart t90 after a burst ends and VDDC falls | at most 50 ns | 15.4 ns | ss_cold | 12.6 to 15.4 ns | met |
 | Highest switch gate from the restart on | at most 0.3 V | 0.165 V | ss_cold | 0.056 to 0.165 V | met |
-| Peak device voltage, codes 0 and 31, each corner's VDDC | at most 1.95 V | 1.833 V | ff_hot | 1.069 to 1.833 V | met |
+| Peak device voltage, codes 0 and 31, each corner's VDDC | at most 1.95 V | 1.834 V | ff_hot | 1.069 to 1.834 V | met |
 | On-switch gate to channel, code 31 | at most 1.98 V | 1.729 V | ff_hot | 1.499 to 1.729 V | met |
 | Tank cycles per F8 cycle, 8 mismatch samples, code 0 | 7.99 to 8.01 | 7.9998 | ff_hot, sample 5 | 7.9998 to 8.0001 | met |
 
@@ -66,12 +67,12 @@ Records outside CI (the Recorded runs note):
 |---|---|---|
 | Lowest boosted start supply (VDDB absent, from the 10 ns ramp) | 0.48 V at tt, 0.52 V at ss_cold (0.50 V takes 75.2 ns; the aim was 0.50 V), 0.42 V at ff_hot; with the drawn gate resistance 0.48, 0.52 and 0.44 V | `make boost-margin` on the circuit of 917d502 |
 | Lowest VDDC through the power-up sequence (VDDB at 40 ns, code 31 at 60 ns) | 0.48 V at tt, 0.52 V at ss_cold, 0.44 V at ff_hot, each the lowest boosted start done by 40 ns | `make hold` on the circuit of 917d502 |
-| BODY and the currents of its network and of the vertical npn | BODY 0.27 to 0.31 V in DC at 0.55 V (0.33 to 0.35 V at each corner's own VDDC, 0.330 V at ff_hot and 0.9 V); network 2.1 to 2.8 uA at 0.55 V and 5.65 uA at ff_hot, 0.9 V; vertical npn at most 2.8 nA of collector and 0.3 nA of base current | `make boost-body` on the CI run above |
+| BODY and the currents of its network and of the vertical npn | BODY 0.27 to 0.31 V in DC at 0.55 V (0.33 to 0.35 V at each corner's own VDDC, 0.330 V at ff_hot and 0.9 V); network 2.1 to 2.8 uA at 0.55 V and 5.65 uA at ff_hot, 0.9 V; vertical npn at most 2.8 nA of collector and 0.3 nA of base current | `make boost-body` on the CI run of 3183723 (2 ps benches) |
 | Routes of the macro | TP 7.33 fF, TN 7.48 fF (0.16 fF apart), CT 34.3 fF, each carrier 42 fF | `make routes` on the layout of 917d502 |
 | Supply drop, pins to the blocks' rails | at most 3.6 mV on VSS, 4.0 mV on VDDB and 1.5 mV on VDDC over the corners | computed by hand from the drawn straps of a710b47, the kit's resistances and the core and buffer currents of single-corner runs; not redone for the start-boost network, which draws at most a few uA from VDDC |
 | Temperature drift of a part trimmed at tt, 27 C (code 10) | -135.6 ppm/C; +0.30% at 0 C, -0.65% at 70 C | `make drift` on the extracted macro, the circuit of a710b47 (before the start-boost mode; not rerun) |
 | Crossings of the ranges, every block's shortest bench | every row held at the four crossings | `make crossings` on the extracted macro and blocks, the circuit of a710b47 (not rerun) |
-| 32-code sweep, model beside transistors | largest difference 0.40%, 0.18% and 0.56% (tt, ss_cold, ff_hot) | `make model-sweep` on the CI run above |
+| 32-code sweep, model beside transistors | largest difference 0.409%, 0.175% and 0.555% (tt, ss_cold, ff_hot) | `make model-sweep` on the CI run above |
 | Trim yield, 1000 model parts a corner | 100% within 0.5% at each corner, every part on one code (11, 8 and 14) | `make model-fits`, `make trim-yield` on the six extracted blocks, the circuit of 8c62383 (not rerun) |
 
 The verdicts of that run are SIGNOFF PASS on `signoff/macro.toml` (the assembled macro: no DRC
@@ -84,9 +85,9 @@ OPEN on `signoff/dublo.toml`. Two items stay open in `signoff/pending`:
   normal mode). The core power limit at tt bounds the feed resistor and the tank capacitance bounds
   the pair. Every start in the tag happens with VDDB absent, where the start-boost mode starts at
   0.55 V in 18.1 ns at ss_cold (`boost_start`).
-- The model's first planted fault, `msb_switch_quarter_width`, moves the model row only to 0.90%
+- The model's first planted fault, `msb_switch_quarter_width`, moves the model row only to 0.88%
   at ff_hot on the extracted macro, under the 1% it must pass, and stays in as a listed miss. The fault `msb_switch_lsb_size` (the MSB
-  switch at the LSB's size) moves the model row to 1.33% at ff_hot and is caught.
+  switch at the LSB's size) moves the model row to 1.32% at ff_hot and is caught.
 
 Every other planted fault was caught in the same run: `own_drain_coupling` (the core stops
 oscillating), `off_bias_on_vddb` (2.66 V of device stress at ff_hot against 1.95 V), `msb_plate`

@@ -85,28 +85,28 @@ Min and max are over the corners (and the mismatch samples where the row has the
 | Frequency at code 16 before trim (`typical`) | 2.3905 | 2.3905 | 2.3905 | GHz | at least 2.38, at most 2.5 | tt | the extracted macro | met |
 | Error from the target after the production trim (`trimmed`) | -0.1777 | -0.0351 | -0.0351 | % | at least -0.5, at most 0.5 | 3 corners, each trimmed at its own VDDC and temperature | the extracted macro | met |
 | Untrimmed spread, error from the target at code 16 (`untrimmed`) | -3.1697 | -2.0271 | -0.9183 | % | no limit | 3 corners | the extracted macro | reported, no limit (stretch) |
-| Largest step between adjacent codes (`step`) | 0.31633 | 0.41207 | 0.52562 | % | at most 0.6 | 3 corners | the extracted macro | met |
-| Smallest step between adjacent codes (`monotonic`) | 0.16312 | 0.21756 | 0.27083 | % | at least 0.05 | 3 corners | the extracted macro | met |
+| Largest step between adjacent codes (`step`) | 0.31585 | 0.41148 | 0.52527 | % | at most 0.6 | 3 corners | the extracted macro | met |
+| Smallest step between adjacent codes (`monotonic`) | 0.16298 | 0.21752 | 0.27078 | % | at least 0.05 | 3 corners | the extracted macro | met |
 | Step from code 15 to 16, drawn trim drivers (`carry_step`) | 0.17622 | 0.23513 | 0.30315 | % | at least 0.05, at most 0.6 | 3 corners | extracted dublo_trim, other blocks schematic | met |
-| Fractional code at which the sweep crosses the target (`range`) | 7.7409 | 8.9937 | 11.672 | code | at least 1, at most 30 | 3 corners | the extracted macro | met |
-| Pushing, largest magnitude of df/dVDDC at code 16 (`pushing`) | 29.159 | 29.159 | 29.159 | MHz/V | at most 200 | tt | the extracted macro | met |
+| Fractional code at which the sweep crosses the target (`range`) | 7.7032 | 8.932 | 11.567 | code | at least 1, at most 30 | 3 corners | the extracted macro | met |
+| Pushing, largest magnitude of df/dVDDC at code 16 (`pushing`) | 29.205 | 29.205 | 29.205 | MHz/V | at most 200 | tt | the extracted macro | met |
 | **Start-up** | | | | | | | | |
-| Start-up t90, code 31, mismatch samples (`startup`) | 13.602 | 16.165 | 25.113 | ns | at most 50 | 3 corners, 8 samples each, VDDC 0.6 V | the extracted macro | met |
+| Start-up t90, code 31, mismatch samples (`startup`) | 13.603 | 16.166 | 25.115 | ns | at most 50 | 3 corners, 8 samples each, VDDC 0.6 V | the extracted macro | met |
 | Start-up t90 of the drawn core, code 31 (`core_startup`) | 13.591 | 16.204 | 24.645 | ns | at most 50 | 3 corners, VDDC 0.6 V | extracted dublo_core, other blocks schematic | met |
-| Start-up t90 of the assembled macro, code 31 (`macro_startup`) | 13.604 | 16.216 | 25.112 | ns | at most 50 | 3 corners, VDDC 0.6 V | the extracted macro | met |
-| Start-up t90 with VDDB absent (code 0) (`start_vddb_absent`) | 12.635 | 13.015 | 14.191 | ns | at most 50 | 3 corners, VDDC 0.6 V | the extracted macro | met |
-| Restart t90 after a burst ends and VDDC falls (`restart`) | 12.612 | 13.38 | 15.351 | ns | at most 50 | 3 corners, VDDC 0.6 V | the extracted macro | met |
-| Highest switch gate from the restart on (`restart_gate`) | 0.056221 | 0.056221 | 0.1647 | V | at most 0.3 | 3 corners, VDDC 0.6 V | the extracted macro | met |
-| Start margin, t90 below the 0.6 V start, code 31 (`start_margin`) | 75.024 | — | 75.024 | ns | at most 50 | ss_cold, VDDC 0.57 V | the extracted macro | unmet |
+| Start-up t90 of the assembled macro, code 31 (`macro_startup`) | 13.606 | 16.217 | 25.115 | ns | at most 50 | 3 corners, VDDC 0.6 V | the extracted macro | met |
+| Start-up t90 with VDDB absent (code 0) (`start_vddb_absent`) | 12.635 | 13.016 | 14.192 | ns | at most 50 | 3 corners, VDDC 0.6 V | the extracted macro | met |
+| Restart t90 after a burst ends and VDDC falls (`restart`) | 12.613 | 13.381 | 15.351 | ns | at most 50 | 3 corners, VDDC 0.6 V | the extracted macro | met |
+| Highest switch gate from the restart on (`restart_gate`) | 0.056263 | 0.056263 | 0.16485 | V | at most 0.3 | 3 corners, VDDC 0.6 V | the extracted macro | met |
+| Start margin, t90 below the 0.6 V start, code 31 (`start_margin`) | 75.037 | — | 75.037 | ns | at most 50 | ss_cold, VDDC 0.57 V | the extracted macro | unmet |
 | **Start-boost mode** | | | | | | | | |
-| Start-up t90 with VDDB absent at 0.55 V, from the 10 ns ramp (`boost_start`) | 13.374 | 14.544 | 18.095 | ns | at most 50 | 3 corners, VDDC 0.55 V | the extracted macro | met |
-| Start-up t90 with VDDB absent at 0.55 V, from the operating point (`boost_start_slow`) | 2.9818 | 4.1476 | 6.9082 | ns | at most 50 | 3 corners, VDDC 0.55 V | the extracted macro | met |
-| Peak device voltage with VDDB absent, BODY forward biased (`boost_stress`) | 1.0748 | 1.3355 | 1.8365 | V | at most 1.95 | 3 corners | the extracted macro | met |
+| Start-up t90 with VDDB absent at 0.55 V, from the 10 ns ramp (`boost_start`) | 13.375 | 14.545 | 18.097 | ns | at most 50 | 3 corners, VDDC 0.55 V | the extracted macro | met |
+| Start-up t90 with VDDB absent at 0.55 V, from the operating point (`boost_start_slow`) | 2.9833 | 4.1486 | 6.9099 | ns | at most 50 | 3 corners, VDDC 0.55 V | the extracted macro | met |
+| Peak device voltage with VDDB absent, BODY forward biased (`boost_stress`) | 1.0751 | 1.336 | 1.8374 | V | at most 1.95 | 3 corners | the extracted macro | met |
 | **Amplitude** | | | | | | | | |
-| Differential peak tank amplitude, code 31 (`amplitude`) | 0.98036 | 1.0326 | 1.0806 | V | at least 0.4 | 3 corners, VDDC 0.6 V | the extracted macro | met |
-| Oscillation sustained at 0.5 V, differential peak (`sustain_0v5`) | 0.82528 | 0.82528 | 0.82528 | V | at least 0.1 | tt, VDDC 0.5 V | the extracted macro | met (stretch) |
+| Differential peak tank amplitude, code 31 (`amplitude`) | 0.98031 | 1.0326 | 1.0807 | V | at least 0.4 | 3 corners, VDDC 0.6 V | the extracted macro | met |
+| Oscillation sustained at 0.5 V, differential peak (`sustain_0v5`) | 0.82515 | 0.82515 | 0.82515 | V | at least 0.1 | tt, VDDC 0.5 V | the extracted macro | met (stretch) |
 | **Power-up sequence** | | | | | | | | |
-| Smallest amplitude after VDDB and the code come up (`sequence_amplitude`) | 0.89026 | 0.99711 | 1.0668 | V | at least 0.4 | 3 corners, VDDC 0.6 V | the extracted macro | met |
+| Smallest amplitude after VDDB and the code come up (`sequence_amplitude`) | 0.89025 | 0.99521 | 1.0656 | V | at least 0.4 | 3 corners, VDDC 0.6 V | the extracted macro | met |
 | Tank cycles per F8 cycle after that sequence (`sequence_divider`) | 7.9988 | 7.9998 | 8 | — | at least 7.99, at most 8.01 | 3 corners, VDDC 0.6 V | the extracted macro | met |
 | **Power** | | | | | | | | |
 | VDDC power (core) (`core_power`) | 1.3136 | 1.3136 | 1.3136 | mW | at most 1.4 | tt | the extracted macro | met |
@@ -115,8 +115,8 @@ Min and max are over the corners (and the mismatch samples where the row has the
 | **Phase noise** | | | | | | | | |
 | Phase noise at 1 MHz offset, Leeson estimate (not a periodic noise analysis) (`phase_noise`) | -128.42 | -126.21 | -124.64 | dBc/Hz | at most -105 | 3 corners | the extracted macro | met (stretch) |
 | **Device stress** | | | | | | | | |
-| Peak device voltage, codes 0 and 31 (`stress`) | 1.0687 | 1.33 | 1.833 | V | at most 1.95 | 3 corners | the extracted macro | met |
-| On-switch gate to channel, code 31 (`switch_drive`) | 1.4994 | 1.6488 | 1.7293 | V | at most 1.98 | 3 corners | the extracted macro | met |
+| Peak device voltage, codes 0 and 31 (`stress`) | 1.0689 | 1.3304 | 1.8337 | V | at most 1.95 | 3 corners | the extracted macro | met |
+| On-switch gate to channel, code 31 (`switch_drive`) | 1.4992 | 1.6488 | 1.7293 | V | at most 1.98 | 3 corners | the extracted macro | met |
 | **Divider** | | | | | | | | |
 | Tank cycles per F8 cycle, code 0 (`divider`) | 8 | 8 | 8 | — | at least 7.99, at most 8.01 | 3 corners | the extracted macro | met |
 | Tank cycles per F8 cycle, code 0, mismatch samples (`divider_mismatch`) | 7.9998 | 8 | 8.0001 | — | at least 7.99, at most 8.01 | 3 corners, 8 samples each | the extracted macro | met |
@@ -127,11 +127,11 @@ Min and max are over the corners (and the mismatch samples where the row has the
 | Phase margin of the drawn buffer alone (`buffer_phase_margin`) | 65.245 | 77.414 | 87.227 | deg | at least 45 | 3 corners | extracted dublo_buffer, other blocks schematic | met |
 | Buffer bias settling after the VDDB ramp (`buffer_bias_start`) | 0 | 0.65476 | 2.3693 | ns | at most 100 | 3 corners | extracted dublo_buffer alone | met |
 | **Model** | | | | | | | | |
-| Verilog-A model against the transistors, largest frequency error (`model`) | 0.175 | 0.4037 | 0.5601 | % | at most 1 | 3 corners | model against the extracted macro | met |
+| Verilog-A model against the transistors, largest frequency error (`model`) | 0.1737 | 0.4046 | 0.5375 | % | at most 1 | 3 corners | model against the extracted macro | met |
 
-Run: the CI run of commit 68af9db (.ci/run on a clean clone, 2026-12-26). Verdicts of that run: `signoff/dublo.toml` SIGNOFF OPEN, `signoff/core.toml` SIGNOFF PASS, `signoff/buffer.toml` SIGNOFF PASS, `signoff/div2.toml` SIGNOFF PASS, `signoff/div4.toml` SIGNOFF PASS, `signoff/feed.toml` SIGNOFF PASS, `signoff/trim.toml` SIGNOFF PASS, `signoff/macro.toml` SIGNOFF PASS.
+Run: the CI run of commit 146c770 (.ci/run on a clean clone, 2026-12-27). Verdicts of that run: `signoff/dublo.toml` SIGNOFF OPEN, `signoff/core.toml` SIGNOFF PASS, `signoff/buffer.toml` SIGNOFF PASS, `signoff/div2.toml` SIGNOFF PASS, `signoff/div4.toml` SIGNOFF PASS, `signoff/feed.toml` SIGNOFF PASS, `signoff/trim.toml` SIGNOFF PASS, `signoff/macro.toml` SIGNOFF PASS.
 
-`start_margin` is unmet: 75.024 ns (ss_cold stop_ns=160 vdd=0.57) against at most 50.
+`start_margin` is unmet: 75.037 ns (ss_cold stop_ns=160 vdd=0.57) against at most 50.
 
 What each row measures:
 
@@ -190,37 +190,37 @@ Run: `make drift` on the extracted macro, recorded in `doc/records/drift.csv`.
 
 ![Start-up at ss_cold, normal and boosted](datasheet_startup.png)
 
-Tank voltage (least and greatest over 0.5 ns) from the start of the VDDC ramp at ss_cold, 0 C, no mismatch. Normal mode, VDDB up, VDDC 0.6 V, code 31: t90 25.112 ns, amplitude 0.98036 V (the start-up bench of the amplitude row). Start-boost mode, VDDB absent, VDDC 0.55 V, code 0: t90 18.095 ns, amplitude 0.95816 V (the bench of the boost_start row). Run: the CI run of commit 68af9db (.ci/run on a clean clone, 2026-12-26).
+Tank voltage (least and greatest over 0.5 ns) from the start of the VDDC ramp at ss_cold, 0 C, no mismatch. Normal mode, VDDB up, VDDC 0.6 V, code 31: t90 25.115 ns, amplitude 0.98031 V (the start-up bench of the amplitude row). Start-boost mode, VDDB absent, VDDC 0.55 V, code 0: t90 18.097 ns, amplitude 0.95841 V (the bench of the boost_start row). Run: the CI run of commit 146c770 (.ci/run on a clean clone, 2026-12-27).
 
 ### Power-up sequence
 
 ![Power-up sequence at ss_cold with BODY](datasheet_power_up.png)
 
-The power-up sequence at ss_cold, 0 C, VDDC 0.6 V from 0 ns: VDDB rises at 40 ns and empties BODY, and the code steps from 0 to 31 at 60 ns. Smallest peak after the step 0.89026 V. BODY and VDDB are averaged over 0.5 ns. Run: the CI run of commit 68af9db (.ci/run on a clean clone, 2026-12-26), the bench of the sequence rows.
+The power-up sequence at ss_cold, 0 C, VDDC 0.6 V from 0 ns: VDDB rises at 40 ns and empties BODY, and the code steps from 0 to 31 at 60 ns. Smallest peak after the step 0.89025 V. BODY and VDDB are averaged over 0.5 ns. Run: the CI run of commit 146c770 (.ci/run on a clean clone, 2026-12-27), the bench of the sequence rows.
 
 ### Frequency against trim code
 
 ![Frequency against trim code](datasheet_sweep.png)
 
-Transistors (solid) from the sweep bench at each corner, and the model (dashed) from `doc/records/model_sweep.csv`, with the 2.44 GHz target. A higher code adds capacitance and lowers the frequency. Run: the CI run of commit 68af9db (.ci/run on a clean clone, 2026-12-26), and the model sweep of its fit (`make model-sweep`).
+Transistors (solid) from the sweep bench at each corner, and the model (dashed) from `doc/records/model_sweep.csv`, with the 2.44 GHz target. A higher code adds capacitance and lowers the frequency. Run: the CI run of commit 146c770 (.ci/run on a clean clone, 2026-12-27), and the model sweep of its fit (`make model-sweep`).
 
 | Corner | Netlist | Code 0 (GHz) | Code 31 (GHz) | Largest step (%) | Smallest step (%) | Crossing code |
 |---|---|---|---|---|---|---|
-| tt | transistors | 2.5193 | 2.2955 | 0.412 | 0.218 | 8.99 |
-| tt | model | 2.5295 | 2.2997 | 0.426 | 0.212 | 9.76 |
-| tt | model error (%) | +0.404 | +0.184 |  |  | largest 0.404 at code 0 |
-| ss_cold | transistors | 2.5293 | 2.2451 | 0.526 | 0.271 | 7.74 |
-| ss_cold | model | 2.5299 | 2.2490 | 0.520 | 0.265 | 7.83 |
-| ss_cold | model error (%) | +0.024 | +0.176 |  |  | largest 0.176 at code 31 |
-| ff_hot | transistors | 2.5139 | 2.3447 | 0.316 | 0.163 | 11.67 |
-| ff_hot | model | 2.5280 | 2.3426 | 0.350 | 0.167 | 12.51 |
-| ff_hot | model error (%) | +0.563 | -0.090 |  |  | largest 0.563 at code 0 |
+| tt | transistors | 2.5187 | 2.2951 | 0.411 | 0.218 | 8.93 |
+| tt | model | 2.5290 | 2.2992 | 0.433 | 0.215 | 9.68 |
+| tt | model error (%) | +0.409 | +0.175 |  |  | largest 0.409 at code 0 |
+| ss_cold | transistors | 2.5287 | 2.2447 | 0.525 | 0.271 | 7.70 |
+| ss_cold | model | 2.5293 | 2.2486 | 0.517 | 0.264 | 7.79 |
+| ss_cold | model error (%) | +0.021 | +0.175 |  |  | largest 0.175 at code 31 |
+| ff_hot | transistors | 2.5132 | 2.3444 | 0.316 | 0.163 | 11.57 |
+| ff_hot | model | 2.5271 | 2.3419 | 0.349 | 0.167 | 12.39 |
+| ff_hot | model error (%) | +0.555 | -0.105 |  |  | largest 0.555 at code 0 |
 
 ### Pushing
 
 ![Frequency against VDDC](datasheet_pushing.png)
 
-Frequency against VDDC at tt, code 16, from the pushing bench. Run: the CI run of commit 68af9db (.ci/run on a clean clone, 2026-12-26).
+Frequency against VDDC at tt, code 16, from the pushing bench. Run: the CI run of commit 146c770 (.ci/run on a clean clone, 2026-12-27).
 
 ### Trim yield
 
@@ -248,7 +248,7 @@ Each block is drawn by its own Magic script from the kit's device generators (`l
 | dublo_trim | five bit drivers with gate keepers and off-state bias, and the channel divider | 448.64 | 55.645 | `signoff/trim.toml` | SIGNOFF PASS |
 | dublo | the six blocks assembled, with their routes, straps and pins | 32919 | 1810.1 | `signoff/macro.toml` | SIGNOFF PASS |
 
-Run: the CI run of commit 68af9db (.ci/run on a clean clone, 2026-12-26). Area and wiring capacitance are from each configuration's LVS and extraction.
+Run: the CI run of commit 146c770 (.ci/run on a clean clone, 2026-12-27). Area and wiring capacitance are from each configuration's LVS and extraction.
 
 ![dublo_core](dublo_core_layout.png)
 
@@ -284,8 +284,8 @@ DUBLO has no synthesizable logic (static trim pins, transistor dividers, the tri
 
 From `signoff/pending`:
 
-- `dublo:spec:start_margin`: unmet after three recorded attempts (Recorded runs, Start margin): t90 at ss_cold, 0.57 V, code 31, VDDB up (the normal mode) is 75.0 ns on the extracted macro against 50 ns (the CI run of 3183723; 73.6 ns before the start-boost mode, 67.2 ns with the core alone drawn). The core power limit at tt bounds the feed resistor and the tank capacitance bounds the pair, and the drawn gate resistance (3.7 ohm a device, in no netlist) adds more at this supply. Forward body bias of the pair (design review, U3) is built as the start-boost mode while VDDB is absent, when every start in the tag happens: boost_start at 0.55 V takes 18.1 ns at ss_cold. This row stays as it is, in the normal mode. The binding start at 0.6 V is met.
-- `dublo:faults:msb_switch_quarter_width`: missed on the extracted macro: the MSB switch at a quarter of its width moves model.error_pct from 0.56% to 0.90% at ff_hot, under the 1% it must pass (0.50% at tt, 0.14% at ss_cold; the CI run of 3183723). It stays in as a listed miss. msb_switch_lsb_size, the MSB switch at the LSB's size, is the model's caught fault (1.33% at ff_hot).
+- `dublo:spec:start_margin`: unmet after three recorded attempts (Recorded runs, Start margin): t90 at ss_cold, 0.57 V, code 31, VDDB up (the normal mode) is 75.0 ns on the extracted macro against 50 ns (the CI runs of 3183723 and 146c770; 73.6 ns before the start-boost mode, 67.2 ns with the core alone drawn). The core power limit at tt bounds the feed resistor and the tank capacitance bounds the pair, and the drawn gate resistance (3.7 ohm a device, in no netlist) adds more at this supply. Forward body bias of the pair (design review, U3) is built as the start-boost mode while VDDB is absent, when every start in the tag happens: boost_start at 0.55 V takes 18.1 ns at ss_cold. This row stays as it is, in the normal mode. The binding start at 0.6 V is met.
+- `dublo:faults:msb_switch_quarter_width`: missed on the extracted macro: the MSB switch at a quarter of its width moves model.error_pct from 0.54% to 0.88% at ff_hot, under the 1% it must pass (0.50% at tt, 0.14% at ss_cold; the CI run of 146c770; 0.56% to 0.90% in that of 3183723, before the model bench's 4 ps step). It stays in as a listed miss. msb_switch_lsb_size, the MSB switch at the LSB's size, is the model's caught fault (1.32% at ff_hot).
 
 ---
 
