@@ -277,9 +277,10 @@ W1, W2, W5, W6 and W8 bear on the start-boost mode, built in the sixth package. 
        samples, from the operating point where the row allows, and the fault on a three-run row;
        the CI run of 3183723 still took 59.9 min, over 45 (Recorded runs, CI time): the extracted
        macro runs about 10% slower a run, and the two model faults ran their corners one after
-       another. The run of 1c56a70 overran CI's 120 min on a slower machine; with the benches whose
-       rows are no absolute frequency at 4 ps, ``.ci/run`` on 146c770 took 78.6 min on a machine
-       where ``typ`` at tt took 350 s against 88.4 s (Recorded runs, CI time).
+       another. The run of 1c56a70 overran CI's 120 min on a slower machine; with every
+       whole-circuit bench but ``typ``, the trim and the phase-noise bench at 4 ps, ``.ci/run`` on
+       146c770 took 78.6 min on a machine where ``typ`` at tt took 350 s against 88.4 s (Recorded
+       runs, CI time).
    * - W4
      - ``tb/stress.sp`` probes the bank nodes and the switch gates inside the core. Once the macro
        is the listed cell, a layout fault leaves only the top cell's labels to name nets, so the

@@ -477,6 +477,7 @@ over the 120 min that CI allows: the CI time stays open (Recorded runs, CI time)
 In CI the run of 1c56a70 (the tree with the note above) did not finish within 120 min: the rows of
 ``signoff/dublo.toml`` ended near 95 min, and the block configurations were still running at the
 cut. Cause: the CI time left no room for a machine that runs the same runs two to four times as
-long as the one of the run of 68af9db. Fix: the benches whose rows are no absolute frequency now
-run at a 4 ps step, and every time-out of the tool is doubled; no row or limit changed. The CI run
+long as the one of the run of 68af9db. Fix: every whole-circuit bench but ``typ``, the trim and the
+phase-noise bench now runs at a 4 ps step, and every time-out of the tool is doubled; no row or
+limit changed. The CI run
 of 146c770 then took 78.6 min on a machine on which ``typ`` took 350 s (Recorded runs, CI time).

@@ -769,10 +769,10 @@ CI time
 ``signoff/dublo.toml`` near 95 min, against 34 min in the run of 68af9db. The same runs take up to
 four times as long on one machine as on another: ``typ`` at tt took 350 s by ``signoff sim`` alone
 on 2026-12-27, against 88.4 s of analysis below. No row, limit, fault or circuit changed; every
-whole-circuit bench of ``signoff/dublo.toml`` whose row is no absolute frequency now runs at a 4 ps
-step instead of 2 ps (about 100 points a cycle), and ``signoff/dublo.toml`` sets ``patience = 2``,
-which doubles every time-out of the tool. ``typ`` and the trim, whose rows are absolute frequencies,
-and the phase-noise bench keep 2 ps. Scratch runs of single benches at one corner, 4 ps against
+whole-circuit bench of ``signoff/dublo.toml`` now runs at a 4 ps step instead of 2 ps (about 100
+points a cycle), but ``typ`` and the trim, whose rows are absolute frequencies, and the phase-noise
+bench, which keep 2 ps; and ``signoff/dublo.toml`` sets ``patience = 2``, which doubles every
+time-out of the tool. Scratch runs of single benches at one corner, 4 ps against
 2 ps (the 2 ps figure from the CI run of 68af9db where no scratch run is named):
 
 .. list-table::

@@ -9,8 +9,8 @@ the rail.
 
 Every figure below comes from one run, `.ci/run` on a clean clone of commit 146c770 (2026-12-27,
 78.6 min wall on 8 cores, over the 45 min budget: Recorded runs, CI time), which also made the
-datasheet, unless the row says otherwise. In that run the whole-circuit benches whose rows are no
-absolute frequency ran at a 4 ps step, and `typ`, the trim and the phase-noise bench at 2 ps. Every whole-circuit bench
+datasheet, unless the row says otherwise. In that run every whole-circuit bench ran at a 4 ps step
+but `typ` and the trim, whose rows are absolute frequencies, and the phase-noise bench, at 2 ps. Every whole-circuit bench
 simulates the assembled macro, extracted whole with its routes (capacitance only), and each drawn
 block's own row simulates that block extracted with the other blocks as schematics and the route
 estimates of `tb/routes.spice`. The corners are tt (27 C, VDDC 0.7 V, VDDB 1.8 V), ss_cold (0 C,
