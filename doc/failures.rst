@@ -470,7 +470,7 @@ Documents of the carrier phase and the trim conditions
 30 min default after 21 codes at tt, so step, monotonic and range gave no value. The machine was
 slower under load than in earlier runs (rows 4814 s against 2049 s in the run of 68af9db, 120 min
 in all), and the sweep had run 21.3 min a corner in the CI run of 3183723, close to the default.
-The sweep bench now sets ``minutes = 60``; no limit or row changed. With it the run of 5e1000c
+The sweep bench then got ``minutes = 60``; no limit or row changed. With it the run of 5e1000c
 on the same machine passed with the same tables (rows 4946 s, faults 2288 s), but took 121 min,
 over the 120 min that CI allows: the CI time stays open (Recorded runs, CI time).
 
@@ -479,5 +479,6 @@ In CI the run of 1c56a70 (the tree with the note above) did not finish within 12
 cut. Cause: the CI time left no room for a machine that runs the same runs two to four times as
 long as the one of the run of 68af9db. Fix: every whole-circuit bench but ``typ``, the trim and the
 phase-noise bench now runs at a 4 ps step, and every time-out of the tool is doubled; no row or
-limit changed. The CI run
-of 146c770 then took 78.6 min on a machine on which ``typ`` took 350 s (Recorded runs, CI time).
+limit changed. The CI run of 146c770 then took 78.6 min on a machine on which ``typ`` took 350 s
+(Recorded runs, CI time). Since then the sweep's own ``minutes = 60`` is gone: the doubled
+default, 60 min, covers its 23 min a corner.
