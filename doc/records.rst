@@ -817,7 +817,11 @@ these steps (``.ci/run`` on a clean clone with an empty HOME, on the machine and
 configurations beside the faults. Every configuration's verdict was as before, the rows moved as
 in the scratch runs above, and the datasheet in ``doc/`` is that run's. The sweep took about 23 min
 a corner and the trim at ff_hot 28 min (run folders' times); the two model faults still run their
-three corners one after another, about 8 min a corner, and make the fault phase.
+three corners one after another, about 8 min a corner, and make the fault phase. A second run, on
+9cba122 (the sweep's own ``minutes = 60`` dropped, documents), gave the same table in every
+configuration and the same datasheet figures, and took 94.2 min on the same machine an hour
+later (3955 s of rows, 1646 s of faults): the margin under CI's 120 min is about 25 min on such a
+machine, and the fault phase is the next place to cut.
 
 **Sixth package.** The CI run of 3183723 took 59.9 min on 8 cores (``.ci/run`` on a clean clone
 with an empty HOME), over the 45 min the package asks for. ``signoff/dublo.toml`` spent 2294 s on
